@@ -1,0 +1,66 @@
+* edge gate block bench
+
+.param skew = 75p
+.param tedge = 50p
+
+* feed the supplies through the package
+vdd sup_vdd 0 {vdd}
+rdd sup_vdd pkg_vdd 0.2
+ldd pkg_vdd VDD 0.5n
+vss sup_vss 0 0
+rss sup_vss pkg_vss 0.2
+lss pkg_vss VSS 0.5n
+vrf sup_vrf 0 {vdd_rf}
+rrf sup_vrf pkg_vrf 0.2
+lrf pkg_vrf VDDRF 0.5n
+vsr sup_vsr 0 0
+rsr sup_vsr pkg_vsr 0.05
+lsr pkg_vsr VSSRF 0.1n
+
+* stand in for the output stage of a delay cell
+.subckt standin in out vdd vss
+xp1 n1 in vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
+xn1 n1 in vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+xp2 n2 n1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xn2 n2 n1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xp3 n3 n2 vdd vdd sg13_lv_pmos w=22u l=0.13u ng=11
+xn3 n3 n2 vss vss sg13_lv_nmos w=11u l=0.13u ng=6
+xp4 n4 n3 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xn4 n4 n3 vss vss sg13_lv_nmos w=32u l=0.13u ng=16
+xp5 out n4 vdd vdd sg13_lv_pmos w=220u l=0.13u ng=110
+xn5 out n4 vss vss sg13_lv_nmos w=44u l=0.13u ng=22
+.ends
+
+* drive A first and B skew later, on the rising and on the falling edge
+va src_a 0 pwl(0 {vdd} 1n {vdd} {1n+tedge} 0 5n 0 {5n+tedge} {vdd})
+vb src_b 0 pwl(0 {vdd} {1n+skew} {vdd} {1n+skew+tedge} 0 {5n+skew} 0 {5n+skew+tedge} {vdd})
+ra src_a in_a 50
+rb src_b in_b 50
+xsa in_a A VDD VSS standin
+xsb in_b B VDD VSS standin
+
+* load the gate with the buffer and the driver gate
+xgate A B Y VDD VSS edge_gate
+xbuf Y G VDD VSS VDDRF VSSRF pulse_buffer
+xdrv VDDRF G VDDRF VSSRF driver
+xdec VDD VSS VDDRF VSSRF decap
+
+.option method=gear reltol=1e-4 rshunt=1e12
+.control
+set num_threads=1
+save v(A) v(B) v(Y) v(G)
+tran 1p 6.5n 0 1p
+
+* measure the pulse after the rising edges
+meas tran y_peak_v max v(Y) from=0.8n to=2n
+let y_half = y_peak_v/2
+meas tran y_up when v(Y)=y_half rise=1 from=0.8n
+meas tran y_down when v(Y)=y_half fall=1 from=0.8n
+let y_fwhm_ps = (y_down-y_up)*1e12
+print y_peak_v y_fwhm_ps
+
+* measure any glitch while A falls first
+meas tran y_glitch_v max v(Y) from=4.8n to=6.5n
+print y_glitch_v
+.endc
+.end

@@ -1,0 +1,47 @@
+"""OOK symbols through the whole circuit"""
+
+import os
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent / "python"))
+
+from biedgepulser import bench, ook, waveform  # noqa: E402
+
+GATE = "v(xdut.gate)"
+OUT = "v(out)"
+PATTERN = [1, 0, 1, 1, 0, 0, 1, 0]
+FIRST_FALL = 33.25e-9
+SYMBOL = 62.5e-9
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+
+    # trim by bisection on the monitor pin
+    code, width, transients = bench.trim_search(folder, HERE / "width.sp", GATE, float(os.environ["SIGNOFF_VDD_RF"]))
+    print(f"trimmed code {code} ({width * 1e12:.1f} ps), {transients} short transients")
+
+    # send the symbols
+    text = bench.compose(HERE / "ook.sp", {"code": code})
+    bench.run(text, folder / "ook", "ook")
+    t, out = waveform.read_wrdata(folder / "ook" / "ook", [OUT, "v(vddrf)"])[OUT]
+
+    # judge each symbol window
+    windows = [FIRST_FALL + SYMBOL * index for index in range(len(PATTERN))]
+    result = ook.judge(t, out, PATTERN, windows)
+    for index, (bit, vpp) in enumerate(zip(PATTERN, result.vpp)):
+        print(f"symbol {index}: sent {bit}, {vpp:.4f} Vpp")
+    print(f"symbol_errors = {result.errors}")
+    print(f"min_one_vpp = {result.min_one_vpp:.4f}")
+    print(f"max_zero_vpp = {result.max_zero_vpp:.4f}")
+
+    # record the trim and the cost
+    print(f"code = {code}")
+    print(f"transients = {transients + 1}")
+    print(f"core_minutes = {bench.core_minutes():.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,89 @@
+"""Output pulse at the trimmed code"""
+
+import os
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent / "python"))
+
+import numpy as np  # noqa: E402
+
+from biedgepulser import bench, measure, spectrum, waveform  # noqa: E402
+
+GATE = "v(xdut.gate)"
+OUT = "v(out)"
+DRAIN = "v(xdut.drain)"
+MIDDLE = "v(xdut.xcore.xdriver.mid)"
+VDDRF = "v(vddrf)"
+VSSRF = "v(vssrf)"
+SUPPLIES = [("v(vdd_pin)", "i(vvdd)"), ("v(vddrf_pin)", "i(vvddrf)")]
+PERIOD = (25e-9, 35e-9)
+OOK_RATE = 16e6
+
+
+def window(t, y, start, stop):
+    keep = (t >= start) & (t <= stop)
+    return t[keep], y[keep]
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+
+    # trim by bisection on the monitor pin
+    code, width, transients = bench.trim_search(folder, HERE / "width.sp", GATE, float(os.environ["SIGNOFF_VDD_RF"]))
+    print(f"trimmed code {code}, {transients} short transients")
+
+    # run three pulses at the trimmed code
+    text = bench.compose(HERE / "pulse.sp", {"code": code})
+    bench.run(text, folder / "pulse", "pulse")
+    names = [OUT, GATE, DRAIN, MIDDLE, VDDRF, VSSRF] + [name for pair in SUPPLIES for name in pair]
+    waves = waveform.read_wrdata(folder / "pulse" / "pulse", names)
+
+    # amplitude and band of the third period
+    t, out = window(*waves[OUT], *PERIOD)
+    low, high = measure.band_10db(t, out)
+    print(f"vpp = {measure.peak_to_peak(t, out):.4f}")
+    print(f"bw10_ghz = {(high - low) / 1e9:.3f}")
+    print(f"band_low_ghz = {low / 1e9:.3f}")
+    print(f"band_high_ghz = {high / 1e9:.3f}")
+
+    # OOK spectrum of this pulse against the mask
+    margin, worst = spectrum.mask_margin(t, out, rate=OOK_RATE)
+    print(f"mask_margin_db = {margin:.2f}")
+    print(f"mask_worst_ghz = {worst / 1e9:.3f}")
+
+    # energy of one period from both supplies
+    energy = 0.0
+    for volts, amps in SUPPLIES:
+        t_supply, v_supply = window(*waves[volts], *PERIOD)
+        _, i_supply = window(*waves[amps], *PERIOD)
+        energy += measure.energy(t_supply, v_supply, -i_supply)
+    print(f"energy_pj = {energy * 1e12:.3f}")
+
+    # driver device voltages over the whole run
+    _, drain = waves[DRAIN]
+    _, middle = waves[MIDDLE]
+    _, gate = waves[GATE]
+    _, vddrf = waves[VDDRF]
+    _, vssrf = waves[VSSRF]
+    stresses = {"cascode vds": drain - middle, "cascode vdg": drain - vddrf, "cascode vgs": vddrf - middle,
+                "switch vds": middle - vssrf, "switch vdg": middle - gate, "switch vgs": gate - vssrf}
+    for label, stress in stresses.items():
+        print(f"{label} peak {np.max(np.abs(stress)):.3f} V")
+    print(f"vds_peak_v = {max(np.max(np.abs(stress)) for stress in stresses.values()):.4f}")
+
+    # RF rail droop at the third pulse
+    t_rf, rail = window(waves[VDDRF][0], vddrf - vssrf, *PERIOD)
+    before = float(np.mean(rail[t_rf < PERIOD[0] + 0.8e-9]))
+    print(f"droop_pct = {(before - float(np.min(rail))) / before * 100:.3f}")
+
+    # record the trim and the cost
+    print(f"code = {code}")
+    print(f"width_ps = {width * 1e12:.2f}")
+    print(f"transients = {transients + 1}")
+    print(f"core_minutes = {bench.core_minutes():.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,21 @@
+* trim sweep of the pulse width
+.include board.spice
+.include one_pulse.spice
+.include ../spice/biedgepulser.spice
+
+.control
+set num_threads=1
+save xdut.gate
+let code = 0
+while code < 16
+  alterparam code = $&code
+  reset
+  tran 1p 3.3n 0 1p
+  set gatefile = gate_$&code
+  wrdata $gatefile v(xdut.gate)
+  let code = code + 1
+end
+rusage all
+.endc
+
+.end

@@ -1,0 +1,13 @@
+* pulse width at one trim code
+.include board.spice
+.include one_pulse.spice
+.include ../spice/biedgepulser.spice
+
+.control
+set num_threads=1
+save xdut.gate
+tran 1p 3.3n 0 1p
+wrdata gate v(xdut.gate)
+.endc
+
+.end

@@ -1,0 +1,184 @@
+Architecture
+============
+
+biedgepulser makes one UWB pulse for each falling edge of CLK whose OOK bit is
+1. The gated clock is split into a differential pair of edges that runs through
+two matched delay cells, one biased from VFIX and one from VTUNE. Both cells
+end in output tapers, so their A and B edges arrive at full strength at a
+two-transistor gate that makes Y = A and not B. Y crosses a two-stage buffer on
+VDDRF to the gate of one cascoded NMOS driver. The driver's current pulse
+excites a third-order Bessel bandpass filter, and the filter's impulse
+response leaves through OUT into 50 ohm. A 4-bit rppd string DAC sets VTUNE,
+and the driver gate is averaged onto the test pin WMON, from which a tester
+trims the pulse width.
+
+::
+
+   CLK ────┐                              ┌─ delay_cell (VFIX) ── A ─┐
+   DATA ───┼─ ook_gate ── GCLK ─ splitter ┤                          ├─ edge_gate ─ Y ─ pulse_buffer ─ G ─ driver ─ bessel_filter ─ OUT
+   RST_N ──┤                              └─ delay_cell (VTUNE) ─ B ─┘                                  │
+   PRBS_EN ┘                                                                                            └─ width_monitor ─ WMON
+   TRIM[3:0] ── trim_dac ── VTUNE, VFIX
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - CLK
+     - input
+     - core
+     - Pulse clock, up to 100 MHz. A pulse leaves on a falling edge whose OOK
+       bit is 1.
+   * - DATA
+     - input
+     - core
+     - OOK bit, taken on the rising edge of CLK before the falling edge it
+       enables.
+   * - RST_N
+     - input
+     - core
+     - Reset. While it is low no new bit is taken, and a 1 already taken still
+       leaves on its falling edge.
+   * - PRBS_EN
+     - input
+     - core
+     - Replaces DATA by an internal PRBS9 (x^9 + x^5 + 1, seed 100000000).
+       Low in every transistor bench.
+   * - TRIM3 to TRIM0
+     - input
+     - core
+     - Static pulse-width code, 0 narrowest and 15 widest.
+   * - OUT
+     - output
+     - RF
+     - Pulse into 50 ohm returned to the board ground.
+   * - WMON
+     - output
+     - RF
+     - Driver gate voltage averaged over the clock period, for the production
+       trim. About 9 mV for 75 ps at 100 MHz and 1.2 V.
+   * - VDD, VSS
+     - supply
+     - core
+     - 1.08 to 1.32 V for the logic, splitter, delay cells, gate and DAC.
+   * - VDDRF, VSSRF
+     - supply
+     - RF
+     - 1.08 to 1.32 V for the buffer, driver, filter and monitor.
+
+Blocks
+------
+
+Leaf blocks are xschem schematics in ``xschem/``; pulse_core and biedgepulser
+are hand-written SPICE in ``spice/``, with the lumped inductor model
+inductor_q10.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Ports
+     - Contents
+   * - ook_gate
+     - CLK DATA RST_N PRBS_EN GCLK VDD VSS
+     - Kit cells: sg13g2_lgcp_1 clock gate whose GATE input is RST_N and the
+       selected bit, a mux for PRBS_EN, and a PRBS9 of sg13g2_dfrbp_1
+       clocked on the falling CLK edge through a second clock gate that stops
+       it while PRBS_EN is low.
+   * - splitter
+     - IN OUTP OUTN VDD VSS
+     - Two inverters to OUTP, a pass gate and an inverter to OUTN, and a weak
+       cross-coupled pair between the outputs (skew under 2 ps).
+   * - delay_cell (two)
+     - INP INN OUTP OUTN VCTRL VDD VSS
+     - NMOS pair with a resistor-referenced tail mirror, rppd loads of 42 kohm
+       with a VCTRL-biased PMOS (0.7/0.35 um) in parallel, inverter detectors,
+       a NAND set-reset latch that times both output edges from the rising
+       internal node, and output tapers. OUTN ends in a 220u/44u stage
+       skewed for the rising edge, because it drives the gate; OUTP drives
+       only a stub and stays small after its first stage.
+   * - edge_gate
+     - A B Y VDD VSS
+     - PMOS 140u from A to Y, gate on B, body on A in its own well; NMOS 60u
+       from Y to VSS, gate on B.
+   * - pulse_buffer
+     - IN OUT VDD VSS VDDRF VSSRF
+     - Two inverters, 100u/60u and 260u/120u, both on VDDRF and VSSRF.
+   * - driver
+     - D G VDDRF VSSRF
+     - Switch 280u and cascode 560u, L = 0.13 um, cascode gate on VDDRF, no
+       gate bias (class C).
+   * - trim_dac
+     - CODE3 CODE2 CODE1 CODE0 VTUNE VFIX VDD VSS
+     - Diode PMOS replica of three load devices, rppd string of 15 unequal
+       segments (finer at the bottom codes), VFIX tap below the string,
+       NMOS 16-to-1 tree, 0.94 pF on each output returned to VDD. String
+       current 22 uA at tt.
+   * - width_monitor
+     - G WMON VSSRF
+     - rppd 50 kohm and cap_cmim 34 pF (tau 1.7 us).
+   * - bessel_filter
+     - IN OUT VDDRF VSSRF
+     - Lp1 1.11 nH (to VDDRF) and Cp1 167 fF shunt, Cs1 603 fF and Ls1
+       0.44 nH series, Lp2 0.63 nH and Cp2 377 fF shunt, C3 467 fF series.
+   * - decap
+     - VDD VSS VDDRF VSSRF
+     - RF 127 pF plus 355 pF behind 2 ohm rppd; core 101 pF plus 253 pF
+       behind 3.2 ohm; 17 pF from VSS to VSSRF.
+
+Pulse width and trim
+--------------------
+
+The width at the driver gate is set by the delay difference of the two cells
+and shrunk by the gate and buffer, more at the slow corners. Below a corner's
+threshold (about 72 ps of A-to-B delay at ss_hot and ss_cold) the pulse dies in
+the gate and buffer. The DAC window at tt runs from about 61 to 95 ps of
+A-to-B delay, with finer steps at the bottom codes where the gate's width
+grows fastest.
+
+The production trim steps TRIM from 0 to 15 with CLK at 100 MHz and DATA at 1,
+reads WMON with a meter of 10 Mohm or more after at least 10 us at each code,
+and keeps the code whose reading is nearest 75 ps x f_CLK x VDDRF. A pulse of
+full height reads its FWHM; a pulse below full height reads short. The trim
+bench does exactly this from the simulated driver gate (the reading is the
+gate voltage averaged over the clock period, which is what an RC low-pass
+into an open pin settles to), and the pulse and ook benches find the same code
+by bisection on the same reading.
+
+Benches
+-------
+
+Every whole-circuit bench feeds CLK, DATA and RST_N through 50 ohm with
+100 ps edges, TRIM and PRBS_EN through 1 kohm, VDD, VSS and VDDRF through
+0.2 ohm and 0.5 nH, VSSRF through 0.05 ohm and 0.1 nH, loads OUT with 100 fF
+and 50 ohm to the bench ground and WMON with 10 pF and 10 Mohm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Kind
+     - Work for one corner or sample
+     - Figures
+   * - trim
+     - deck with post
+     - 16 codes, one 3.3 ns transient each
+     - width_ps, code, monotonic, max_step_ps, wmon_mv
+   * - pulse
+     - command
+     - WMON bisection (up to 5 transients), then 3 pulses at 100 MHz
+     - vpp, bw10_ghz, mask_margin_db, energy_pj, vds_peak_v, droop_pct
+   * - ook
+     - command
+     - WMON bisection, then 10110010 at 16 Mb/s (481 ns)
+     - symbol_errors, min_one_vpp, max_zero_vpp
+
+Corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, wcs), ss_cold (1.08 V,
+-40 C, wcs) and ff_cold (1.32 V, -40 C, bcs), and 16 fixed-seed mismatch
+samples at tt for the trim bench.

@@ -1,0 +1,224 @@
+Design notes
+============
+
+Each note records a failure met while building the first whole circuit, with
+its cause and its fix. Figures are from the schematic at the corner named.
+
+Departures from the plan
+------------------------
+
+The buffer has two stages (100u/60u and 260u/120u, PMOS/NMOS), both on VDDRF
+and VSSRF, and the gain ahead of the driver gate sits in the delay cells'
+output tapers instead, whose OUTN stage (220u/44u) is skewed for the rising
+edge that starts the pulse. In this kit the
+fan-out-of-4 delay is about 56 ps at tt and 85 ps at ss_hot, and every tapered
+chain of four to ten stages after the edge gate lost a 75 ps pulse. Edges do
+not narrow, so the A and B edges are made strong before the gate and the pulse
+crosses as few stages as possible after it. The buffer keeps an even number of
+stages and a taper under 4, and the driver gate still stays low whenever VDD
+is absent, because both stages run from VDDRF.
+
+The edge gate's PMOS has its body on A, in its own well. With the body on VDD,
+Y took 77 ps to rise at ss_hot because of body effect, against 47 ps with the
+body on A.
+
+The pulse and ook benches are command benches rather than decks with a post
+step, because the bisection trim needs several simulations and each width is
+read with the project's tested FWHM measurement.
+
+The ook bench runs its 481 ns transient with a maximum step of 5 ps instead of
+1 ps. A 1 ps step would take about 27 core-minutes for each corner. At tt the
+ones gave 1.141 Vpp in the ook bench against 1.125 Vpp in the pulse bench with
+a 1 ps step (both schematic, same trimmed code), which is far from the 0.4 V
+and 0.04 V decision levels.
+
+The mask below 0.96 GHz is taken as -41.3 dBm/MHz, the FCC indoor figure cited
+in "Ultra-Wideband Pulse Generator with Simultaneous Optimization of Sidelobe
+Suppression and Essential Bandwidth" (Mahmood et al., Section I), because the
+specification's mask starts at 0.96 GHz while the spectrum is checked from
+0.5 GHz.
+
+The pulse_core has no dummy edge gate on the delay cells' unused outputs. The
+cells buffer both latch outputs through their own tapers, so the latch sees
+equal loads whatever hangs on OUTP and OUTN, and a dummy gate would only have
+doubled the energy of the A and B edges.
+
+The RF droop is read as the rail VDDRF - VSSRF at the block, against its mean
+just before the pulse.
+
+A test pin WMON was added for the production trim. It carries the driver gate
+through 10 kohm of rppd onto 34 pF, so it settles to the gate voltage averaged
+over the clock period. The trim bench keeps the code whose reading is nearest
+75 ps, as a tester must, and the pulse and ook benches bisect on the same
+reading. The block bench ``width_monitor`` drives the monitor with 75 ps pulses
+at 100 MHz from the reading predicted by the pulse area and shows that it holds
+(8.99 mV predicted, 9.04 mV after 200 ns at tt, ripple 0.21 mV).
+
+Failures and fixes
+------------------
+
+Delay path
+~~~~~~~~~~
+
+Spurious pulse on the rising clock edge
+   Each internal node of the cell was sensed by a plain inverter, so the
+   falling node was timed by the tail current and the weaker tuned cell fell
+   first. A NAND set-reset latch now times every output edge from the rising,
+   load-timed node, and B falls after A at every code and corner.
+
+Corner scale of 1.20 to 1.27 at ss_cold
+   The tuned load PMOS had L = 0.5 um, whose current rises with mobility at
+   cold. L is now 0.35 um, a compromise with mismatch (0.25 um gave 1.16 to
+   1.25 with more mismatch).
+
+Corner scale of 0.85 to 1.52 with taps at fixed voltages below the replica
+   With fixed offsets the mobility and R corners add. The tap offsets are now
+   set by the string current through the same replica, which gives 0.94 to
+   1.25 at the A and B edges.
+
+Static current up to 97 uA at ff_cold
+   A 36 uA reference current. The reference is now 78 kohm into a 16:1 mirror,
+   giving 62 uA at tt and 86 uA at ff_cold.
+
+Splitter skew of 5.4 ps at tt and 8.9 ps at ss with the real loads
+   The first inverter was too weak for its PMOS-heavy load. Its PMOS is now
+   1.6 um (skew at most 1.65 ps).
+
+Mismatch sigma of 8.9 ps in the pulse width
+   1 um latch devices and short loads. The latch is now 2 um and the loads
+   0.7/0.35 um, which gave 6.9 ps with the stand-in gate.
+
+Delay cell could not drive the real edge gate
+   A 4u/2u output stage against a 120u/60u gate. The cell now ends in a
+   tapered output stage.
+
+Timestep too small at t = 0 on the core supply with the decoupling block
+   The large decoupling with package inductance gave ngspice no settled start.
+   The block benches set ``rshunt=1e12``.
+
+Output and driver
+~~~~~~~~~~~~~~~~~
+
+Tapered buffer loses the pulse
+   See the departure above. Two stages on VDDRF, gain moved onto the A and B
+   edges.
+
+Current spread between ss_hot and ff_cold
+   The kit's on-current ratio between those corners is about 2.9, against the
+   plan's 1.8, and the first filter fit gave a Vpp spread of 3.6 and 1.8 V on
+   the cascode. The filter was refitted at both corners together with
+   Lp1 = 1.11 nH, so that the ff_cold drain bottoms out and compresses
+   (spread 1.63, 1.49 V peak).
+
+Supply bounce in the 0.96 to 1.61 GHz band
+   An unconstrained fit chose C3 = 1.5 pF, which let supply bounce reach OUT,
+   and the 1.6 GHz line came within 1.7 dB of the -75.3 dBm/MHz mask at
+   ff_cold. C3 is now held under 0.5 pF.
+
+Core domain ringing near 20 GHz
+   The core domain rang on its two 0.5 nH feeds (VSS to -0.41 V, VDD to 1.88 V)
+   and put 1.7 V across the first buffer stage at ff_cold. 17 pF from VSS to
+   VSSRF and a larger core decoupling damp it.
+
+VDDRF droop of 3.3% at ff_cold
+   101 pF of undamped RF decoupling. It is now 127 pF undamped with a 355 pF
+   bulk section behind 2 ohm of rppd (loop Q 0.84 at 0.43 GHz).
+
+Timestep too small at a PWL corner at ss_hot
+   The edge gate bench stepped a 50 ohm source with nothing to damp it. The
+   transient benches set ``rshunt=1e12``.
+
+Clock gate and measurements
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+PWL repeat time not among the listed points
+   ngspice stopped. The point ``0.05n 0`` was added.
+
+Supply not readable in the control block
+   ``{vdd}`` is a netlist parameter. The ook_gate bench reads the supply from
+   ``v(vdd_source)[0]``.
+
+Fractional error count
+   Counts built from a mean times a length gave 6.4e-15 instead of 0. Every
+   count is rounded.
+
+Test tolerances that hid errors
+   ``pytest.approx`` adds an absolute tolerance of 1e-12, which is 1 ps on a
+   time or 1 pJ on an energy, and a wrong FWHM passed. Every comparison of
+   times and energies sets ``abs=0``.
+
+Whole circuit
+~~~~~~~~~~~~~
+
+No pulse at the low codes
+   The delay cells and the edge gate were first sized against stand-ins, and
+   in the whole circuit the cells' 64u/32u output stage was too weak for the
+   gate: at tt codes 0 to 5 gave no pulse at the driver gate and at ss_hot
+   every code below 14. A trial with a 160u/80u stage on OUTN brought code 5
+   at tt from 0.07 V to 1.07 V.
+
+Inductor model not found by signoff
+   bessel_filter uses the project's inductor_q10, which is not a leaf cell.
+   The configuration gives bessel_filter both netlists as its schematic.
+
+Wire loads written as plain capacitors
+   The kit's cparasitic is a subcircuit, so the top-level wire loads need the
+   X prefix.
+
+Pulse cut by the end of the trim transient at ss_cold
+   The widest code peaked at 3.46 ns of a 3.5 ns run. The clock edges of the
+   single-pulse stimulus now come 0.8 ns earlier.
+
+Y rests below ground
+   Y floats while A and B are both low, and B's falling edge pulls it to about
+   -0.2 V through the gate's overlap capacitance, so every pulse starts from
+   below ground. It sets the 1.49 V across the first buffer stage's PMOS at
+   ff_cold. It comes with the two-transistor gate and is left as it is, under
+   1.5 V.
+
+WMON reads runt pulses short
+   The monitor reads the pulse area over VDDRF, which equals the FWHM only for
+   a pulse at full height. At ss_cold and ss_hot the pulses nearest 75 ps are
+   only 0.80 to 0.85 of VDDRF high, so the tester keeps a code one or two steps
+   wider than
+   the code nearest 75 ps (84.1 ps at ss_cold and 83.7 ps at ss_hot, where the
+   code nearest 75 ps gave 73.3 and 75.3 ps). No fix yet; the trimmed pulse
+   must reach full height at the slow corners.
+
+Output band with a dip at ff_cold
+   With the WMON trim, ff_cold lands on code 7 instead of code 6, and its
+   output spectrum dips below -10 dB near 7.5 GHz, so the -10 dB band ends at
+   7.38 GHz (3.93 GHz wide) where code 6 gave 6.35 GHz. No fix yet.
+
+Attempts on the open rows
+-------------------------
+
+trim_step at ss_hot, and pulse_width at the slow corners
+   Attempt 1 was the first cut: a window of 38.7 to 121 ps between A and B at
+   tt in even 5.5 ps steps, with 64u/32u output stages on the delay cells. In
+   the whole circuit codes 0 to 5 gave no pulse at tt and codes 0 to 13 none at
+   ss_hot, the widest code at ss_hot was a 51 ps runt (pulse_width failed), and
+   the largest step was 21 to 38 ps at every corner.
+
+   Attempt 2 made the OUTN stage 220u/44u and skewed, the gate PMOS 140u and
+   the buffer 100u/60u and 260u/120u, and moved the window to 61 to 95 ps with
+   finer steps at the bottom codes. tt, ss_cold and ff_cold now step by at most
+   7.5 ps, but at ss_hot codes 0 to 4 still give no pulse (30.8 ps step). With
+   the code nearest 75 ps by FWHM every corner trimmed to 73.5 to 76.4 ps; with
+   the WMON trim ss_hot and ss_cold land at 83.7 and 84.1 ps. Tried and dropped
+   within this attempt: weak trailing-edge devices in the buffer (pulses appear
+   abruptly and stretch by 30 to 100 ps), a four-stage buffer (the pulse
+   appears later at ss_hot), the gate PMOS body on VDD (later at ss_hot), and
+   larger A and B stages alone (about 2 ps gained).
+
+   The cause that remains is the DAC bias. Its string current is VDD minus the
+   replica's source-gate voltage over the string resistance, so it falls at
+   cold and the window scales by 1.29 at ss_cold but not at ss_hot, while the
+   gate and buffer need about 72 ps between A and B at both slow corners.
+
+driver_voltage at ff_cold
+   Attempt 1 refitted the filter at ss_hot and ff_cold together (Lp1 1.11 nH),
+   which gave 1.49 V in the block bench of the driver and filter and 1.52 to
+   1.58 V in the whole circuit. A 40 um PMOS that precharges the cascode
+   source while the gate is low gave 1.456 V in the block bench at a cost of
+   3% of the ss_hot amplitude, and was not kept.

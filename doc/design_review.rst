@@ -1,0 +1,191 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who saw only the
+specification and the plan, and each fault they could show with a failing
+case was fixed in the plan (R1 to R10). A second review of the plan added S1
+and S2. Once the first whole circuit changed the architecture (a two-stage
+buffer, output tapers in the delay cells, the WMON test pin), the changed plan
+in ``architecture.rst`` was reviewed again by a reviewer who saw only the
+specification and that document, working by hand calculation (C1 to C8). The
+table keeps each case, its severity, what was done, and the bench or run that
+covers it now. Where nothing covers a case yet, the entry says so, and the
+case is on the pending list (``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Lp1 returns the drain to VDDRF, so the drain rings to about 2 V at tt
+       and 2.4 V at ff_cold, above the 1.5 V rating of sg13_lv.
+     - Reliability at every corner
+     - The switch sits under an lv cascode whose gate is on VDDRF, and the
+       filter's input section presents less than 50 ohm.
+     - Row ``driver_voltage`` (``pulse.vds_peak_v`` at most 1.5 V) at every
+       corner.
+   * - R2
+     - W is a difference of delays, so a common slow-down scales it. With taps
+       at fixed fractions of VDD no code reaches 69 ps at ff_cold, and the
+       steps exceed 10 ps at ss_hot.
+     - Blocks pulse_width and trim_step
+     - The string hangs from a diode-connected replica of the load device, so
+       each tap sets an overdrive. The window and step budgets follow the
+       measured corner scale.
+     - Fixed-VCTRL sweep of the delay pair at the four corners
+       (``doc/corner_scale.rst``), then rows ``pulse_width``,
+       ``trim_monotonic``, ``trim_step`` and ``pulse_width_mismatch``.
+   * - R3
+     - 28 mA at ss_hot gives 0.62 to 0.77 Vpp once edges, Rds and droop are
+       counted.
+     - Blocks amplitude at ss_hot
+     - The driver is sized in place at ss_hot for at least 36 mA, with the
+       package feeds and decoupling in the bench.
+     - Row ``amplitude`` at ss_hot, and ``pulse.droop_pct``.
+   * - R4
+     - A Gaussian envelope gives 1.82 to 1.91 Vpp per unit of envelope, and
+       the continuous part adds to the lines, so 1.6 Vpp with a 4 GHz band at
+       ff_cold leaves under 2 dB of margin.
+     - Blocks spectrum at ff_cold
+     - The ff_cold pulse is held at 1.9 Vpp or less with a band of at least
+       5 GHz, and the spectrum adds the continuous part to each line.
+     - Row ``spectrum`` at ff_cold, from ``spectrum.mask_margin`` on the
+       transistor pulse.
+   * - R5
+     - 1 nH of feeds and 40 pF of decoupling ring near 0.8 GHz with Q of about
+       12, putting lines 19 dB over the 0.96 to 1.61 GHz mask.
+     - Blocks spectrum at every corner
+     - At least 125 pF of RF decoupling with an rppd-damped bulk section, so
+       that the loop resonates below 0.96 GHz with Q at most 1. OUT's load
+       returns to the bench ground.
+     - Row ``spectrum`` at every corner (the mask is checked from 0.5 GHz, and
+       the pulse bench hands over a whole 10 ns period), and
+       ``pulse.droop_pct``.
+   * - R6
+     - With VDD at 0 and VDDRF up, a last buffer stage on VDDRF alone drives
+       the driver gate high, so the driver conducts about 40 mA.
+     - Reliability, spurious pulse
+     - The last two buffer stages run from VDDRF, so the gate stays low
+       whenever VDD is absent.
+     - Bench ``supply_order`` on the whole circuit (VDD at 0, VDDRF ramped
+       up), run once outside CI at tt and ff_cold: the driver gate stays
+       under 0.35 V and VDDRF draws 18 uA and 41 uA. The block bench of the
+       buffer and driver ran at all corners and crossings.
+   * - R7
+     - An asynchronous clear of the clock gate during a high phase of CLK sends
+       a pulse off the clock grid.
+     - Minor
+     - RST_N acts on the latch input of the kit's latch clock gate, which is
+       taken only while CLK is low.
+     - Block bench ``ook_gate`` (reset asserted 2 ns into a high phase). The
+       RTL testbench that the plan names is not built yet.
+   * - R8
+     - No pin selects the PRBS9, and a PRBS9 cleared to zero stays at zero.
+     - Minor
+     - A PRBS_EN pin, low in every transistor bench, and a reset seed of
+       100000000 (one flip-flop stores its bit inverted).
+     - Block bench ``ook_gate`` (24 PRBS bits against a reference sequence).
+       The RTL testbench is not built yet.
+   * - R9
+     - At fixed FWHM and peak current, gate edges of 25 to 60 ps move Vpp by up
+       to 46%, so FWHM and peak current can't predict Vpp within 10%.
+     - Blocks model_agreement
+     - The model is to take the gate pulse's FWHM and edge time, the driver's
+       Id(Vgs) and the filter's transimpedance from the same corner.
+     - Nothing yet. The model is not built and stands on the pending list.
+   * - R10
+     - 512 short transients for four benches at four corners and 16 samples
+       take the whole 120 core-minute budget on two cores.
+     - Degrades CI time
+     - The pulse and ook benches find the trimmed code by bisection (at most
+       five short transients), which the trim bench's monotonic proof at
+       every corner makes valid.
+     - Every bench prints ``transients`` and ``core_minutes``.
+   * - S1
+     - A tester has only OUT, whose amplitude and spectrum don't give the
+       width, so the production trim can't be carried out on a real part.
+     - Blocks the production trim
+     - The WMON pin carries the driver gate through 10 kohm of rppd onto
+       34 pF of cap_cmim, about 9 mV for 75 ps at 100 MHz. The trim bench
+       keeps the code whose WMON reading is nearest 75 ps, and the pulse and
+       ook benches bisect on the same reading.
+     - Rows ``pulse_width`` and ``pulse_width_mismatch`` (code chosen from
+       WMON, ``trim.wmon_mv``), and block bench ``width_monitor`` (the pin
+       holds the reading predicted from the pulse area).
+   * - S2
+     - A 40 ps code 0 at tt shrinks to about 28 ps at a corner scale of 0.7,
+       which a fan-out-of-4 buffer can't pass at ff_cold, so the width jumps
+       from nothing to tens of ps between two codes.
+     - Blocks trim_step at ff_cold
+     - The corner scale was measured before the DAC was sized and the window
+       chosen so that the narrowest code still passes at ff_cold.
+     - Row ``trim_step`` at ff_cold, with ``trim.width_code0_ps``.
+   * - C1
+     - The drain rings well above VDDRF when the switch opens, and the
+       cascode sees more than 1.5 V.
+     - Reliability at ff_cold
+     - The hand estimate (2.2 to 2.8 V) is far above what the simulation
+       shows (1.30 V at tt), but ff_cold does exceed the rating at 1.58 V.
+       The fix is open.
+     - Row ``driver_voltage`` at every corner, pending at ff_cold.
+   * - C2
+     - At ss_hot and ss_cold the bottom codes lie under the 72 ps threshold
+       of the gate and buffer, so they give no pulse and the first step is
+       over 10 ps.
+     - Blocks trim_step at ss_hot
+     - Confirmed at ss_hot (codes 0 to 4). The DAC bias must scale the
+       window up at ss_hot as it does at ss_cold. Open.
+     - Row ``trim_step``, pending at ss_hot.
+   * - C3
+     - The buffer's second stage (380u of gate) is larger than the driver
+       gate it drives (280u), so the node between the stages is the slowest
+       in the pulse path at ss_cold.
+     - Degrades the slow-corner threshold
+     - Not changed yet. The driver's gate load includes the Miller charge of
+       its drain swing, so the ratio is less wrong than the widths suggest,
+       but an even taper from Y to G is to be tried with C2.
+     - Rows ``trim_step`` and ``pulse_width`` at the slow corners.
+   * - C4
+     - WMON reads the pulse area over VDDRF, so a pulse below full height
+       reads short and the tester keeps a wider code.
+     - Blocks pulse_width at the slow corners
+     - Confirmed: 84.2 ps at ss_cold and 83.8 ps at ss_hot. The fix is a
+       trimmed pulse at full height at every corner, which is the same work
+       as C2.
+     - Row ``pulse_width``, pending at ss_hot and ss_cold.
+   * - C5
+     - With 50 kohm in series and 100 pF of tester on the pin, WMON needs
+       far more than 10 us per code.
+     - Degrades the trim accuracy
+     - The series rppd is now 10 kohm, so 100 pF of tester settles in about
+       7 us and a 10 Mohm meter reads 0.1% low. The datasheet gives the wait
+       as 5 x 10 kohm x (34 pF + the tester's capacitance).
+     - Block bench ``width_monitor``.
+   * - C6
+     - RST_N and PRBS_EN change the clock gate's latch input near a rising
+       CLK edge, and an asynchronous reset release can shift part of the
+       PRBS9 into the all-zero state.
+     - Minor
+     - The datasheet makes RST_N and PRBS_EN synchronous inputs with the
+       setup and hold of DATA. A synchroniser on the reset release is part
+       of the logic still to be written.
+     - Nothing yet. On the pending list under ``rtl_ook_gate``.
+   * - C7
+     - With CLK parked high from power-up the clock gate's latch holds an
+       unknown bit, which may send one pulse at the first falling edge.
+     - Minor
+     - The datasheet requires RST_N low through at least one low phase of
+       CLK after power-up.
+     - Nothing yet. The Icarus reset test is to start this way.
+   * - C8
+     - 368 whole-circuit transients per CI run may not fit the time aim.
+     - Degrades CI time
+     - Measured instead: the whole sign-off takes about 82 core-minutes,
+       12 minutes on 8 cores, within the 120 core-minute budget. The 16
+       mismatch samples of the trim bench take about half of it.
+     - Every bench prints ``transients`` and ``core_minutes``.

@@ -1,0 +1,83 @@
+"""Running the project's decks from a command bench"""
+
+import os
+import re
+import resource
+import subprocess
+from pathlib import Path
+
+from . import trim, waveform
+
+FAILURE = re.compile(r"^\s*(error\b|fatal\b)|error:|timestep too small|simulation\(s\) aborted|"
+                     r"no such vector|is not available|could not find|unable to open|undefined parameter", re.I | re.M)
+
+
+def compose(deck, params=None, header=None, netlist=None):
+    """A runnable deck: the kit header and cell netlists first, includes made absolute, parameters last.
+
+    header and netlist default to $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
+    """
+    deck = Path(deck).resolve()
+    header = header or os.environ.get("SIGNOFF_HEADER")
+    netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise ValueError("no SIGNOFF_HEADER or SIGNOFF_NETLIST; run this bench through signoff")
+    lines = deck.read_text().split("\n")
+    if not lines or not lines[0].startswith("*"):
+        raise ValueError(f"{deck}: a deck starts with its title line")
+
+    # make includes absolute
+    body = []
+    for line in lines[1:]:
+        match = re.match(r"""(\s*\.include\s+)['"]?([^'"\s]+)['"]?\s*$""", line, re.I)
+        if match:
+            line = f'{match[1]}"{(deck.parent / match[2]).resolve()}"'
+        if line.strip().lower() == ".end":
+            break
+        body.append(line)
+
+    # add the corner and the parameters
+    parameters = [f".param {name}={value}" for name, value in (params or {}).items()]
+    return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', *body, *parameters, ".end", ""])
+
+
+def run(text, folder, name):
+    """Run one deck in its own folder; raise RuntimeError with the offending lines when it fails."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(text)
+    print(f"ngspice {folder.name}/{name}.sp", flush=True)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    failures = [line.strip() for line in log.split("\n") if FAILURE.search(line)]
+    if done.returncode != 0 or failures:
+        shown = "; ".join(failures[:3]) or f"exit code {done.returncode}"
+        raise RuntimeError(f"{folder / name}.sp failed: {shown}")
+    return log
+
+
+def core_minutes():
+    """CPU time of every ngspice run so far; each runs on one thread."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
+def trim_search(folder, deck, gate, vddrf):
+    """Trim as the tester does, by bisection on the WMON reading, one short transient per code.
+
+    Returns (code, FWHM at the driver gate there, number of transients).
+    """
+    folder = Path(folder)
+    gates = {}
+
+    def reading(code):
+        text = compose(deck, {"code": code})
+        run(text, folder / f"width_{code}", "width")
+        gates[code] = waveform.read_wrdata(folder / f"width_{code}" / "gate", [gate])[gate]
+        width = trim.monitor_width(*gates[code], vddrf)
+        print(f"code {code:2d}: WMON {trim.monitor_mv(width, vddrf):.3f} mV ({width * 1e12:.1f} ps)", flush=True)
+        return width
+
+    code, _, seen = trim.bisect_code(reading)
+    return code, trim.gate_width(*gates[code])[0], len(seen)

@@ -1,13 +1,12 @@
 """OOK symbols through the whole circuit"""
 
-import os
 import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent / "python"))
 
-from biedgepulser import bench, ook, waveform  # noqa: E402
+from biedgepulser import bench, ook  # noqa: E402
 
 GATE = "v(xdut.gate)"
 OUT = "v(out)"
@@ -17,16 +16,9 @@ SYMBOL = 62.5e-9
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-
-    # trim by bisection on the monitor pin
-    code, width, transients = bench.trim_search(folder, HERE / "width.sp", GATE, float(os.environ["SIGNOFF_VDD_RF"]))
-    print(f"trimmed code {code} ({width * 1e12:.1f} ps), {transients} short transients")
-
-    # send the symbols
-    text = bench.compose(HERE / "ook.sp", {"code": code})
-    bench.run(text, folder / "ook", "ook")
-    t, out = waveform.read_wrdata(folder / "ook" / "ook", [OUT, "v(vddrf)"])[OUT]
+    # trim, then send the symbols
+    code, _, transients, waves = bench.run_trimmed(HERE / "ook.sp", HERE / "width.sp", GATE, [OUT, "v(vddrf)"])
+    t, out = waves[OUT]
 
     # judge each symbol window
     windows = [FIRST_FALL + SYMBOL * index for index in range(len(PATTERN))]
@@ -39,7 +31,7 @@ def main():
 
     # record the trim and the cost
     print(f"code = {code}")
-    print(f"transients = {transients + 1}")
+    print(f"transients = {transients}")
     print(f"core_minutes = {bench.core_minutes():.3f}")
 
 

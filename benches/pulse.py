@@ -1,6 +1,5 @@
 """Output pulse at the trimmed code"""
 
-import os
 import sys
 from pathlib import Path
 
@@ -9,7 +8,7 @@ sys.path.insert(0, str(HERE.parent / "python"))
 
 import numpy as np  # noqa: E402
 
-from biedgepulser import bench, measure, spectrum, waveform  # noqa: E402
+from biedgepulser import bench, measure, spectrum  # noqa: E402
 
 GATE = "v(xdut.gate)"
 OUT = "v(out)"
@@ -28,17 +27,9 @@ def window(t, y, start, stop):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-
-    # trim by bisection on the monitor pin
-    code, width, transients = bench.trim_search(folder, HERE / "width.sp", GATE, float(os.environ["SIGNOFF_VDD_RF"]))
-    print(f"trimmed code {code}, {transients} short transients")
-
-    # run three pulses at the trimmed code
-    text = bench.compose(HERE / "pulse.sp", {"code": code})
-    bench.run(text, folder / "pulse", "pulse")
+    # trim, then run three pulses at the trimmed code
     names = [OUT, GATE, DRAIN, MIDDLE, VDDRF, VSSRF] + [name for pair in SUPPLIES for name in pair]
-    waves = waveform.read_wrdata(folder / "pulse" / "pulse", names)
+    code, width, transients, waves = bench.run_trimmed(HERE / "pulse.sp", HERE / "width.sp", GATE, names)
 
     # amplitude and band of the third period
     t, out = window(*waves[OUT], *PERIOD)
@@ -81,7 +72,7 @@ def main():
     # record the trim and the cost
     print(f"code = {code}")
     print(f"width_ps = {width * 1e12:.2f}")
-    print(f"transients = {transients + 1}")
+    print(f"transients = {transients}")
     print(f"core_minutes = {bench.core_minutes():.3f}")
 
 

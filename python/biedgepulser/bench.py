@@ -81,3 +81,16 @@ def trim_search(folder, deck, gate, vddrf):
 
     code, _, seen = trim.bisect_code(reading)
     return code, trim.gate_width(*gates[code])[0], len(seen)
+
+
+def run_trimmed(deck, width_deck, gate, names):
+    """Trim by WMON bisection, then run the deck once at that code in $SIGNOFF_DIR.
+
+    Returns (code, FWHM at the driver gate, transients run, {name: (t, y)} of the run).
+    """
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    code, width, transients = trim_search(folder, width_deck, gate, float(os.environ["SIGNOFF_VDD_RF"]))
+    print(f"trimmed code {code} ({width * 1e12:.1f} ps), {transients} short transients")
+    name = Path(deck).stem
+    run(compose(deck, {"code": code}), folder / name, name)
+    return code, width, transients + 1, waveform.read_wrdata(folder / name / name, names)

@@ -13,16 +13,18 @@ OUT = "v(out)"
 PATTERN = [1, 0, 1, 1, 0, 0, 1, 0]
 FIRST_FALL = 33.25e-9
 SYMBOL = 62.5e-9
+PULSE_WINDOW = (0.5e-9, 1.7e-9)
 
 
 def main():
-    # trim, then send the symbols
-    code, _, transients, waves = bench.run_trimmed(HERE / "ook.sp", HERE / "width.sp", GATE, [OUT, "v(vddrf)"])
+    # trim, then send the symbols with 1 ps steps around every pulse
+    falls = [FIRST_FALL + SYMBOL * index for index in range(len(PATTERN))]
+    marks = bench.breakpoints([(fall + PULSE_WINDOW[0], fall + PULSE_WINDOW[1]) for fall in falls])
+    code, _, transients, waves = bench.run_trimmed(HERE / "ook.sp", HERE / "width.sp", GATE, [OUT, "v(vddrf)"], marks)
     t, out = waves[OUT]
 
     # judge each symbol window
-    windows = [FIRST_FALL + SYMBOL * index for index in range(len(PATTERN))]
-    result = ook.judge(t, out, PATTERN, windows)
+    result = ook.judge(t, out, PATTERN, falls)
     for index, (bit, vpp) in enumerate(zip(PATTERN, result.vpp)):
         print(f"symbol {index}: sent {bit}, {vpp:.4f} Vpp")
     print(f"symbol_errors = {result.errors}")

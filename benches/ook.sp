@@ -12,10 +12,12 @@ Vdata data_s 0 PWL(0 {vdd}
 + 361.4n 0 361.5n {vdd}
 + 423.9n {vdd} 424n 0)
 
+* The ook bench adds breakpoints every 1.6 ps from 0.5 to 1.7 ns after each
+* falling clock edge, which keeps the step under 1 ps around every pulse.
 .control
 set num_threads=1
 save out vddrf
-tran 1p 481n 0 5p
+tran 1p 481n 0 100p
 wrdata ook v(out) v(vddrf)
 .endc
 

@@ -15,7 +15,6 @@ while code < 16
   wrdata $gatefile v(xdut.gate)
   let code = code + 1
 end
-rusage all
 .endc
 
 .end

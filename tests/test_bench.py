@@ -38,3 +38,26 @@ def test_compose_needs_a_title(tmp_path):
 def test_run_reports_a_failed_deck(tmp_path):
     with pytest.raises(RuntimeError):
         bench.run("* broken\nR1 a 0 1k\n.control\nrun\nprint v(nowhere)\n.endc\n.end\n", tmp_path, "broken")
+
+
+def test_compose_puts_extra_lines_ahead_of_the_control_block():
+    text = bench.compose(CASES / "compose_deck.sp", header="h", netlist="n", extra=["Vmark mark 0 0"])
+    lines = text.split("\n")
+    assert lines.index("Vmark mark 0 0") == lines.index(".control") - 1
+
+
+def test_breakpoints_cover_each_window_at_the_spacing():
+    lines = bench.breakpoints([(1e-9, 1.01e-9), (2e-9, 2.005e-9)], spacing=1e-12)
+    times = [float(word) for line in lines[1:-2] for word in line.replace("Vmark mark 0 PWL(", "").lstrip("+ ").split()[0::2]]
+    assert times[0] == 0
+    first = [time for time in times if 0.9e-9 < time < 1.1e-9]
+    assert len(first) == 11 and max(b - a for a, b in zip(first, first[1:])) == pytest.approx(1e-12, rel=1e-6, abs=0)
+    assert len([time for time in times if time > 1.9e-9]) == 6
+    assert all(b > a for a, b in zip(times, times[1:]))
+
+
+def test_breakpoints_reject_windows_out_of_order():
+    with pytest.raises(ValueError):
+        bench.breakpoints([(2e-9, 3e-9), (1e-9, 1.5e-9)])
+    with pytest.raises(ValueError):
+        bench.breakpoints([(2e-9, 1e-9)])

@@ -12,10 +12,11 @@ FAILURE = re.compile(r"^\s*(error\b|fatal\b)|error:|timestep too small|simulatio
                      r"no such vector|is not available|could not find|unable to open|undefined parameter", re.I | re.M)
 
 
-def compose(deck, params=None, header=None, netlist=None):
+def compose(deck, params=None, header=None, netlist=None, extra=()):
     """A runnable deck: the kit header and cell netlists first, includes made absolute, parameters last.
 
-    header and netlist default to $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
+    header and netlist default to $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Lines in
+    extra go in ahead of the control block.
     """
     deck = Path(deck).resolve()
     header = header or os.environ.get("SIGNOFF_HEADER")
@@ -34,6 +35,9 @@ def compose(deck, params=None, header=None, netlist=None):
             line = f'{match[1]}"{(deck.parent / match[2]).resolve()}"'
         if line.strip().lower() == ".end":
             break
+        if line.strip().lower() == ".control":
+            body.extend(extra)
+            extra = ()
         body.append(line)
 
     # add the corner and the parameters
@@ -83,7 +87,7 @@ def trim_search(folder, deck, gate, vddrf):
     return code, trim.gate_width(*gates[code])[0], len(seen)
 
 
-def run_trimmed(deck, width_deck, gate, names):
+def run_trimmed(deck, width_deck, gate, names, extra=()):
     """Trim by WMON bisection, then run the deck once at that code in $SIGNOFF_DIR.
 
     Returns (code, FWHM at the driver gate, transients run, {name: (t, y)} of the run).
@@ -92,5 +96,23 @@ def run_trimmed(deck, width_deck, gate, names):
     code, width, transients = trim_search(folder, width_deck, gate, float(os.environ["SIGNOFF_VDD_RF"]))
     print(f"trimmed code {code} ({width * 1e12:.1f} ps), {transients} short transients")
     name = Path(deck).stem
-    run(compose(deck, {"code": code}), folder / name, name)
+    run(compose(deck, {"code": code}, extra=extra), folder / name, name)
     return code, width, transients + 1, waveform.read_wrdata(folder / name / name, names)
+
+
+def breakpoints(windows, spacing=1.6e-12):
+    """A marker source with a breakpoint every spacing inside each (start, stop) window, in s.
+
+    ngspice lands on every breakpoint and halves its step after one, so 1.6 ps
+    of spacing keeps the step under 1 ps there, while a long run can take large
+    steps in between.
+    """
+    points = ["0 0"]
+    for start, stop in windows:
+        if not 0 < start < stop or float(points[-1].split()[0]) >= start:
+            raise ValueError(f"breakpoint window {start:g} to {stop:g} s is out of order")
+        count = int(round((stop - start) / spacing))
+        points += [f"{start + index * spacing:.6e} {index % 2}" for index in range(count + 1)]
+    rows = [" ".join(points[index:index + 8]) for index in range(0, len(points), 8)]
+    return ["* breakpoints that hold the step under 1 ps around each pulse",
+            "Vmark mark 0 PWL(" + rows[0], *[f"+ {row}" for row in rows[1:]], "+ )", "Rmark mark 0 1k"]

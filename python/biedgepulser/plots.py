@@ -70,7 +70,7 @@ def trim_curves(folders, out_file, label):
     for corner, folder in folders.items():
         widths = []
         for code in range(trim.CODES):
-            t, v = waveform.read_wrdata(Path(folder) / f"gate_{code}", ["g"])["g"]
+            t, v = waveform.read_wrdata(Path(folder) / "trim" / f"gate_{code}", ["g"])["g"]
             widths.append(trim.gate_width(t, v)[0] * 1e12)
         axis.plot(range(trim.CODES), widths, marker="o", ms=3, label=corner)
     axis.axhspan(69, 81, color="g", alpha=0.15, label="75 +/- 6 ps")

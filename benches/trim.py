@@ -1,38 +1,47 @@
 """Pulse width for every trim code, trimmed as a tester does"""
 
 import os
-import re
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent / "python"))
 
-from biedgepulser import trim, waveform  # noqa: E402
+from biedgepulser import bench, trim, waveform  # noqa: E402
 
 GATE = "v(xdut.gate)"
 
 
-def elapsed_seconds(log):
-    found = re.findall(r"Total elapsed time \(seconds\) = ([0-9.eE+-]+)", log.read_text(errors="replace"))
-    if not found:
-        raise SystemExit(f"{log}: ngspice printed no elapsed time")
-    return float(found[-1])
-
-
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vddrf = float(os.environ["SIGNOFF_VDD_RF"])
-
-    # measure every code at the gate and at the monitor pin
+def sweep(folder, vddrf):
+    """All 16 codes in one deck, as the production trim steps through them."""
+    bench.run(bench.compose(HERE / "trim.sp"), folder / "trim", "trim")
     widths, heights, readings = [], [], []
     for code in range(trim.CODES):
-        t, v = waveform.read_wrdata(folder / f"gate_{code}", [GATE])[GATE]
+        t, v = waveform.read_wrdata(folder / "trim" / f"gate_{code}", [GATE])[GATE]
         width, height = trim.gate_width(t, v)
         widths.append(width)
         heights.append(height)
         readings.append(trim.monitor_width(t, v, vddrf))
         print(f"code {code:2d}: FWHM {width * 1e12:6.1f} ps, height {height:.3f} V, "
               f"WMON {trim.monitor_mv(readings[-1], vddrf):6.3f} mV ({readings[-1] * 1e12:6.1f} ps)")
+    return widths, heights, readings
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vddrf = float(os.environ["SIGNOFF_VDD_RF"])
+
+    # under mismatch only the trimmed width is judged, so bisect as the other benches do
+    if os.environ.get("SIGNOFF_SEED"):
+        code, width, transients = bench.trim_search(folder, HERE / "width.sp", GATE, vddrf)
+        print(f"width_ps = {width * 1e12:.2f}")
+        print(f"code = {code}")
+        print(f"transients = {transients}")
+        print(f"core_minutes = {bench.core_minutes():.3f}")
+        return
+
+    # sweep every code at the corner
+    widths, heights, readings = sweep(folder, vddrf)
 
     # keep the code whose WMON reading is nearest 75 ps, as the production trim does
     code = trim.nearest_code(readings)
@@ -49,7 +58,7 @@ def main():
 
     # record the cost
     print(f"transients = {trim.CODES}")
-    print(f"core_minutes = {elapsed_seconds(folder / 'run.log') / 60:.3f}")
+    print(f"core_minutes = {bench.core_minutes():.3f}")
 
 
 if __name__ == "__main__":

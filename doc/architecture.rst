@@ -146,10 +146,11 @@ The production trim steps TRIM from 0 to 15 with CLK at 100 MHz and DATA at 1,
 reads WMON with a meter of 10 Mohm or more after at least 10 us at each code,
 and keeps the code whose reading is nearest 75 ps x f_CLK x VDDRF. A pulse of
 full height reads its FWHM; a pulse below full height reads short. The trim
-bench does exactly this from the simulated driver gate (the reading is the
-gate voltage averaged over the clock period, which is what an RC low-pass
-into an open pin settles to), and the pulse and ook benches find the same code
-by bisection on the same reading.
+bench does exactly this from the simulated driver gate at each corner (the
+reading is the gate voltage averaged over the clock period, which is what an
+RC low-pass into an open pin settles to). The pulse and ook benches, and the
+trim bench under mismatch, find the same code by bisection on the same
+reading.
 
 Benches
 -------
@@ -157,7 +158,8 @@ Benches
 Every whole-circuit bench feeds CLK, DATA and RST_N through 50 ohm with
 100 ps edges, TRIM and PRBS_EN through 1 kohm, VDD, VSS and VDDRF through
 0.2 ohm and 0.5 nH, VSSRF through 0.05 ohm and 0.1 nH, loads OUT with 100 fF
-and 50 ohm to the bench ground and WMON with 10 pF and 10 Mohm.
+and 50 ohm to the bench ground and WMON with 10 pF and 10 Mohm. Every
+transient holds its step at 1 ps or less around the pulse.
 
 .. list-table::
    :header-rows: 1
@@ -167,8 +169,9 @@ and 50 ohm to the bench ground and WMON with 10 pF and 10 Mohm.
      - Work for one corner or sample
      - Figures
    * - trim
-     - deck with post
-     - 16 codes, one 3.3 ns transient each
+     - command
+     - at a corner 16 codes, one 3.3 ns transient each; under mismatch WMON
+       bisection (up to 5 transients)
      - width_ps, code, monotonic, max_step_ps, wmon_mv
    * - pulse
      - command
@@ -176,7 +179,8 @@ and 50 ohm to the bench ground and WMON with 10 pF and 10 Mohm.
      - vpp, bw10_ghz, mask_margin_db, energy_pj, vds_peak_v, droop_pct
    * - ook
      - command
-     - WMON bisection, then 10110010 at 16 Mb/s (481 ns)
+     - WMON bisection, then 10110010 at 16 Mb/s (481 ns, 1 ps steps held by
+       breakpoints only around each pulse)
      - symbol_errors, min_one_vpp, max_zero_vpp
 
 Corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, wcs), ss_cold (1.08 V,

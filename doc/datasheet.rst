@@ -189,10 +189,10 @@ Results
      - ook
    * - Weakest 1 and strongest 0
      - 0.4 V, 0.04 V
-     - 1.057 V, 0.7 mV
-     - 0.805 V, 0.5 mV
-     - 0.859 V, 0.5 mV
-     - 1.233 V, 0.9 mV
+     - 1.039 V, 0.7 mV
+     - 0.802 V, 0.5 mV
+     - 0.854 V, 0.5 mV
+     - 1.202 V, 0.9 mV
      - ook
 
 The stretch goals are missed: 1.047 Vpp at tt against 1.2 V, and 11.8 pJ

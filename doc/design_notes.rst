@@ -22,15 +22,29 @@ The edge gate's PMOS has its body on A, in its own well. With the body on VDD,
 Y took 77 ps to rise at ss_hot because of body effect, against 47 ps with the
 body on A.
 
-The pulse and ook benches are command benches rather than decks with a post
-step, because the bisection trim needs several simulations and each width is
-read with the project's tested FWHM measurement.
+The trim, pulse and ook benches are command benches rather than decks with a
+post step, because the trim search needs several simulations and each width
+is read with the project's tested measurement code. At a corner the trim bench
+sweeps all 16 codes in one deck, which proves the trim monotonic and gives the
+largest step. A mismatch sample is judged only on its trimmed width, so it
+bisects on the WMON reading (at most five short transients) as the pulse and
+ook benches do. That bisection is valid because the trim is monotonic at the
+corners, and the 16 samples gave the same widths as a full sweep of each
+(74.15 to 76.49 ps, schematic, tt).
 
-The ook bench runs its 481 ns transient with a maximum step of 5 ps instead of
-1 ps. A 1 ps step would take about 27 core-minutes for each corner. At tt the
-ones gave 1.141 Vpp in the ook bench against 1.125 Vpp in the pulse bench with
-a 1 ps step (both schematic, same trimmed code), which is far from the 0.4 V
-and 0.04 V decision levels.
+The ook bench runs 481 ns, so it takes steps of up to 100 ps between pulses
+and adds breakpoints every 1.6 ps from 0.5 to 1.7 ns after each falling clock
+edge. ngspice halves its step after each breakpoint, so the step stays under
+0.86 ps around every pulse. The first version held a 5 ps step over the whole
+run, which missed the 1 ps rule and still took about 8.5 core-minutes for each
+corner in CI; the ook bench now takes 6.1 to 8.4 core-minutes, bisection
+included.
+
+The whole CI run took 207 core-minutes (35 minutes on 8 cores) before these
+two changes, over the 120 core-minute budget, because CI's ngspice is about
+2.7 times slower than the one used while designing. It now takes 106
+core-minutes (16 minutes on 8 cores): trim 29 at the corners and 27 for the 16
+samples, pulse 22 and ook 27.
 
 The mask below 0.96 GHz is taken as -41.3 dBm/MHz, the FCC indoor figure cited
 in "Ultra-Wideband Pulse Generator with Simultaneous Optimization of Sidelobe

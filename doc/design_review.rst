@@ -102,10 +102,11 @@ case is on the pending list (``signoff/pending``).
      - 512 short transients for four benches at four corners and 16 samples
        take the whole 120 core-minute budget on two cores.
      - Degrades CI time
-     - The pulse and ook benches find the trimmed code by bisection (at most
-       five short transients), which the trim bench's monotonic proof at
-       every corner makes valid.
-     - Every bench prints ``transients`` and ``core_minutes``.
+     - The pulse and ook benches, and the trim bench under mismatch, find the
+       trimmed code by bisection (at most five short transients), which the
+       trim bench's monotonic proof at every corner makes valid.
+     - Every bench prints ``transients`` and ``core_minutes``; the CI run
+       takes 106 core-minutes (see C8).
    * - S1
      - A tester has only OUT, whose amplitude and spectrum don't give the
        width, so the production trim can't be carried out on a real part.
@@ -185,7 +186,9 @@ case is on the pending list (``signoff/pending``).
    * - C8
      - 368 whole-circuit transients per CI run may not fit the time aim.
      - Degrades CI time
-     - Measured instead: the whole sign-off takes about 82 core-minutes,
-       12 minutes on 8 cores, within the 120 core-minute budget. The 16
-       mismatch samples of the trim bench take about half of it.
+     - Measured instead. The first CI run took 207 core-minutes (35 minutes
+       on 8 cores), two thirds of it in the trim bench. The mismatch samples
+       now bisect on WMON and the ook run takes large steps between pulses,
+       so a CI run takes 106 core-minutes (16 minutes on 8 cores), within the
+       120 core-minute budget but with little to spare.
      - Every bench prints ``transients`` and ``core_minutes``.

@@ -41,7 +41,7 @@ Run the whole circuit at typical and plot its pulse and spectrum (into `build/de
 
     make demo
 
-Run the tests and the whole sign-off, as CI does:
+Run the tests and the whole sign-off, as CI does (about 16 minutes on 8 cores, 106 core-minutes):
 
     make test
 

@@ -61,3 +61,11 @@ def test_breakpoints_reject_windows_out_of_order():
         bench.breakpoints([(2e-9, 3e-9), (1e-9, 1.5e-9)])
     with pytest.raises(ValueError):
         bench.breakpoints([(2e-9, 1e-9)])
+
+
+def test_compose_refuses_extra_lines_without_a_control_block(tmp_path):
+    deck = tmp_path / "plain.sp"
+    deck.write_text("* no control block\nR1 a 0 1k\n.end\n")
+    assert "R1 a 0 1k" in bench.compose(deck, header="h", netlist="n")
+    with pytest.raises(ValueError):
+        bench.compose(deck, header="h", netlist="n", extra=["Vmark mark 0 0"])

@@ -39,6 +39,8 @@ def compose(deck, params=None, header=None, netlist=None, extra=()):
             body.extend(extra)
             extra = ()
         body.append(line)
+    if extra:
+        raise ValueError(f"{deck}: no .control line to put the extra lines ahead of")
 
     # add the corner and the parameters
     parameters = [f".param {name}={value}" for name, value in (params or {}).items()]

@@ -18,6 +18,13 @@ VDDRF = "v(vddrf)"
 VSSRF = "v(vssrf)"
 SUPPLIES = [("v(vdd_pin)", "i(vvdd)"), ("v(vddrf_pin)", "i(vvddrf)")]
 PERIOD = (25e-9, 35e-9)
+
+# terminals of the driver devices: the cascode sits in its own p-well tied to MID
+DEVICES = {
+    "cascode": {"d": DRAIN, "g": VDDRF, "s": MIDDLE, "b": MIDDLE},
+    "switch": {"d": MIDDLE, "g": GATE, "s": VSSRF, "b": VSSRF},
+    "precharge": {"d": MIDDLE, "g": GATE, "s": VDDRF, "b": VDDRF},
+}
 OOK_RATE = 16e6
 
 
@@ -52,17 +59,14 @@ def main():
         energy += measure.energy(t_supply, v_supply, -i_supply)
     print(f"energy_pj = {energy * 1e12:.3f}")
 
-    # driver device voltages over the whole run
-    _, drain = waves[DRAIN]
-    _, middle = waves[MIDDLE]
-    _, gate = waves[GATE]
+    # driver device voltages over the whole run, bulk included
     _, vddrf = waves[VDDRF]
     _, vssrf = waves[VSSRF]
-    stresses = {"cascode vds": drain - middle, "cascode vdg": drain - vddrf, "cascode vgs": vddrf - middle,
-                "switch vds": middle - vssrf, "switch vdg": middle - gate, "switch vgs": gate - vssrf}
-    for label, stress in stresses.items():
-        print(f"{label} peak {np.max(np.abs(stress)):.3f} V")
-    print(f"vds_peak_v = {max(np.max(np.abs(stress)) for stress in stresses.values()):.4f}")
+    nodes = {name: waves[name][1] for name in (DRAIN, MIDDLE, GATE, VDDRF, VSSRF)}
+    peaks, worst = measure.terminal_stress(DEVICES, nodes)
+    for label, peak in peaks.items():
+        print(f"{label} peak {peak:.3f} V")
+    print(f"vds_peak_v = {worst:.4f}")
 
     # RF rail droop at the third pulse
     t_rf, rail = window(waves[VDDRF][0], vddrf - vssrf, *PERIOD)

@@ -373,3 +373,81 @@ def test_band_of_flat_record_fails():
     t = np.linspace(0, 1e-9, 101)
     with pytest.raises(ValueError, match="no pulse"):
         measure.band_10db(t, np.full_like(t, 0.6))
+
+
+# terminal stress
+
+def stress_devices():
+    return {
+        "cascode": {"d": "drain", "g": "vddrf", "s": "mid", "b": "mid"},
+        "switch": {"d": "mid", "g": "gate", "s": "vssrf", "b": "vssrf"},
+    }
+
+
+def stress_nodes():
+    t = np.linspace(0, 1e-9, 101)
+    return {
+        "drain": 1.2 + 1.1 * np.sin(2 * np.pi * 3e9 * t),
+        "mid": np.full_like(t, 0.9),
+        "gate": np.where(t < 0.5e-9, 1.2, 0.0),
+        "vddrf": np.full_like(t, 1.2),
+        "vssrf": np.zeros_like(t),
+    }
+
+
+def test_stress_finds_the_worst_pair():
+    print("terminal stress of a ringing drain")
+    peaks, worst = measure.terminal_stress(stress_devices(), stress_nodes())
+    assert peaks["cascode d-s"] == pytest.approx(2.3 - 0.9, abs=2e-3)
+    assert peaks["cascode d-b"] == peaks["cascode d-s"]
+    assert peaks["cascode d-g"] == pytest.approx(1.1, abs=2e-3)
+    assert peaks["switch g-s"] == pytest.approx(1.2, abs=1e-9)
+    assert worst == pytest.approx(1.4, abs=2e-3)
+    assert "cascode s-b" not in peaks
+
+
+def test_stress_counts_the_bulk():
+    print("bulk on VSSRF adds the drain-bulk pair")
+    devices = stress_devices()
+    devices["cascode"]["b"] = "vssrf"
+    peaks, worst = measure.terminal_stress(devices, stress_nodes())
+    assert peaks["cascode d-b"] == pytest.approx(2.3, abs=2e-3)
+    assert worst == pytest.approx(2.3, abs=2e-3)
+
+
+def test_stress_takes_either_sign():
+    print("a negative swing counts as much as a positive one")
+    nodes = stress_nodes()
+    for sign, expected in ((1, 1.7), (-1, 2.6)):
+        nodes["gate"] = sign * np.where(np.arange(101) == 40, 1.7, 0.0)
+        peaks, worst = measure.terminal_stress(stress_devices(), nodes)
+        assert peaks["switch g-s"] == pytest.approx(1.7, abs=1e-9)
+        assert worst == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [(0.5, 1.6), (1.6, 0.5)])
+def test_stress_picks_the_larger_device(order):
+    print("worst of two devices in both orders")
+    t = np.zeros(3)
+    nodes = {"a": t + order[0], "b": t + order[1], "zero": t}
+    devices = {"first": {"d": "a", "s": "zero"}, "second": {"d": "b", "s": "zero"}}
+    _, worst = measure.terminal_stress(devices, nodes)
+    assert worst == pytest.approx(1.6, abs=1e-12)
+
+
+@pytest.mark.parametrize("case", ["missing", "short", "nan", "empty", "one"])
+def test_stress_of_bad_input_fails(case):
+    print(f"stress with a {case} input must fail")
+    devices, nodes = stress_devices(), stress_nodes()
+    if case == "missing":
+        del nodes["mid"]
+    elif case == "short":
+        nodes["drain"] = nodes["drain"][:50]
+    elif case == "nan":
+        nodes["gate"][3] = np.nan
+    elif case == "empty":
+        devices = {}
+    else:
+        devices = {"lone": {"d": "drain"}}
+    with pytest.raises(ValueError):
+        measure.terminal_stress(devices, nodes)

@@ -47,6 +47,7 @@ xgate A B Y VDD VSS edge_gate
 xbuf Y G VDD VSS VDDRF VSSRF pulse_buffer
 xdrv DRV G VDDRF VSSRF driver
 vid D DRV 0
+XCw_drain D VSSRF cparasitic c=30f
 xfil D OUT VDDRF VSSRF bessel_filter
 xdec VDD VSS VDDRF VSSRF decap
 
@@ -113,22 +114,35 @@ meas tran out_max max v(OUT) from=0.5n to=10.5n
 meas tran out_min min v(OUT) from=0.5n to=10.5n
 let vpp = out_max - out_min
 
-* find the worst voltage across the cascode and the switch
-let casc_ds = v(D) - v(xdrv.mid)
+* find the worst voltage across every terminal pair of the driver devices, bulk included
+* The cascode bulk is MID (its own p-well), the switch bulk VSSRF and the precharge bulk VDDRF.
+let casc_ds = abs(v(D) - v(xdrv.mid))
 let casc_dg = abs(v(D) - v(VDDRF))
-let casc_gs = v(VDDRF) - v(xdrv.mid)
-let sw_ds = v(xdrv.mid) - v(VSSRF)
+let casc_gs = abs(v(VDDRF) - v(xdrv.mid))
+let sw_ds = abs(v(xdrv.mid) - v(VSSRF))
 let sw_dg = abs(v(xdrv.mid) - v(G))
-let sw_gs = v(G) - v(VSSRF)
+let sw_gs = abs(v(G) - v(VSSRF))
+let pre_sd = abs(v(VDDRF) - v(xdrv.mid))
+let pre_sg = abs(v(VDDRF) - v(G))
+let pre_dg = abs(v(xdrv.mid) - v(G))
 meas tran casc_ds_max max casc_ds from=0.5n to=10.5n
 meas tran casc_dg_max max casc_dg from=0.5n to=10.5n
 meas tran casc_gs_max max casc_gs from=0.5n to=10.5n
 meas tran sw_ds_max max sw_ds from=0.5n to=10.5n
 meas tran sw_dg_max max sw_dg from=0.5n to=10.5n
 meas tran sw_gs_max max sw_gs from=0.5n to=10.5n
+meas tran pre_sd_max max pre_sd from=0.5n to=10.5n
+meas tran pre_sg_max max pre_sg from=0.5n to=10.5n
+meas tran pre_dg_max max pre_dg from=0.5n to=10.5n
 let casc_peak = max(max(casc_ds_max, casc_dg_max), casc_gs_max)
 let sw_peak = max(max(sw_ds_max, sw_dg_max), sw_gs_max)
-let vds_peak_v = max(casc_peak, sw_peak)
+let pre_peak = max(max(pre_sd_max, pre_sg_max), pre_dg_max)
+let vds_peak_v = max(max(casc_peak, sw_peak), pre_peak)
+
+* find the drain window
+meas tran drain_min_v min v(D) from=0.5n to=10.5n
+meas tran drain_max_v max v(D) from=0.5n to=10.5n
+meas tran mid_max_v max v(xdrv.mid) from=0.5n to=10.5n
 
 * check the buffer input against the RF rails
 let in_gs_n = v(Y) - v(VSSRF)
@@ -151,7 +165,7 @@ meas tran e_standin integ p_standin from=0.5n to=10.5n
 let energy_pj = (e_all - e_standin)*1e12
 let energy_standin_pj = e_standin*1e12
 
-print skew_ps w_in_ps w_gate_ps g_height id_peak_ma vpp vds_peak_v buf_in_peak_v droop_pct energy_pj energy_standin_pj
+print skew_ps w_in_ps w_gate_ps g_height id_peak_ma vpp vds_peak_v casc_peak sw_peak pre_peak drain_min_v drain_max_v mid_max_v buf_in_peak_v droop_pct energy_pj energy_standin_pj
 wrdata output_wave.txt v(OUT) i(vid) v(G) v(D)
 .endc
 .end

@@ -253,3 +253,42 @@ def band_10db(t, v, fmax=30e9, step=5e6):
         low_index = lower[-1]
         f_low = edge(grid[low_index + 1], grid[low_index])
     return float(f_low), float(f_high)
+
+
+def terminal_stress(devices, nodes):
+    """Largest voltage across each terminal pair of each device, as ({label: volts}, worst).
+
+    devices maps a device name to its terminals, {terminal: node}, and nodes
+    maps each node to its voltage samples on one common time grid. Every
+    pair of terminals on different nodes counts, bulk included, and the
+    label reads "device t1-t2" with terminals in the order given.
+    """
+    if not devices:
+        raise ValueError("no devices to check")
+    length = None
+    peaks = {}
+    for device, terminals in devices.items():
+        names = list(terminals)
+        if len(names) < 2:
+            raise ValueError(f"{device} has fewer than two terminals")
+        for first in range(len(names)):
+            for second in range(first + 1, len(names)):
+                a, b = terminals[names[first]], terminals[names[second]]
+                if a == b:
+                    continue
+                for node in (a, b):
+                    if node not in nodes:
+                        raise ValueError(f"no samples of node {node} for {device}")
+                va = np.asarray(nodes[a], dtype=float)
+                vb = np.asarray(nodes[b], dtype=float)
+                if va.ndim != 1 or va.shape != vb.shape or len(va) == 0:
+                    raise ValueError(f"nodes {a} and {b} are not records of one length")
+                if length is not None and len(va) != length:
+                    raise ValueError(f"node {a} has {len(va)} samples, not {length}")
+                length = len(va)
+                if not (np.all(np.isfinite(va)) and np.all(np.isfinite(vb))):
+                    raise ValueError(f"node {a} or {b} holds a value that is not finite")
+                peaks[f"{device} {names[first]}-{names[second]}"] = float(np.max(np.abs(va - vb)))
+    if not peaks:
+        raise ValueError("every device has all its terminals on one node")
+    return peaks, max(peaks.values())

@@ -19,11 +19,11 @@ VSSRF = "v(vssrf)"
 SUPPLIES = [("v(vdd_pin)", "i(vvdd)"), ("v(vddrf_pin)", "i(vvddrf)")]
 PERIOD = (25e-9, 35e-9)
 
-# terminals of the driver devices: the cascode sits in its own p-well tied to MID
+# terminals of the driver devices: the cascode and the lift sit in their own p-well tied to MID
 DEVICES = {
     "cascode": {"d": DRAIN, "g": VDDRF, "s": MIDDLE, "b": MIDDLE},
     "switch": {"d": MIDDLE, "g": GATE, "s": VSSRF, "b": VSSRF},
-    "precharge": {"d": MIDDLE, "g": GATE, "s": VDDRF, "b": VDDRF},
+    "lift": {"d": VDDRF, "g": DRAIN, "s": MIDDLE, "b": MIDDLE},
 }
 OOK_RATE = 16e6
 

@@ -7,7 +7,7 @@ Vrst rst_s 0 PWL(0 0 0.2n 0 0.3n {vdd})
 Vdata data_s 0 {vdd}
 Vclk clk_s 0 PULSE(0 {vdd} 1n 100p 100p 4.9n 10n)
 
-* MID is also the cascode bulk, VSSRF the switch bulk and VDDRF the precharge bulk
+* MID is also the bulk of the cascode and the lift, VSSRF the bulk of the switch
 .control
 set num_threads=1
 save out xdut.gate xdut.drain xdut.xcore.xdriver.mid vddrf vssrf vdd vss vvdd#branch vvddrf#branch vdd_pin vddrf_pin

@@ -13,18 +13,18 @@ T {Third-order Bessel bandpass for current drive into 50 ohm, in modified ladder
 OOK CMOS UWB Pulse Generator for the 3.1-10.6-GHz FCC Band" (Bourdel et al., Section III, Table 1 and Fig. 5).
 Values come from python/biedgepulser/filter_design.py: prototype g = 1.4631, 0.8427, 0.2926, band transform
 at 7 GHz with 7 GHz of -3 dB width, then a fit of this seven-element ladder inside 0.4 to 1.5 nH that follows
-the target within 0.5 dB in band, and the 0.40 pF drain node taken out of Cp1 (doc/filter.rst).
+the target within 0.5 dB in band, and the 0.43 pF drain node taken out of Cp1 (doc/filter.rst).
 The inductors are lumped models (Q = 10 at 6.5 GHz). Capacitors are square cap_cmim, side for 1.5 fF/um2 plus 40 aF/um of edge.} -360 -100 0 0 0.2 0.2 {}
 
 T {input resonator} 0 -300 0 0 0.3 0.3 {}
 C {xschem/inductor_q10.sym} 60 -200 0 0 {name=L1 l=0.83n spiceprefix=X}
 C {lab_pin.sym} 60 -230 0 1 {name=l1 lab=IN}
 C {lab_pin.sym} 60 -170 0 1 {name=l2 lab=VDDRF}
-C {sg13g2_pr/cap_cmim.sym} 180 -200 0 0 {name=C1 model=cap_cmim w=14.89e-6 l=14.89e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 180 -200 0 0 {name=C1 model=cap_cmim w=14.21e-6 l=14.21e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 180 -230 0 1 {name=l3 lab=IN}
 C {lab_pin.sym} 180 -170 0 1 {name=l4 lab=VDDRF}
 T {Lp1 = 0.83n   returns to VDDRF and biases the driver drain} 60 -140 0 0 0.2 0.2 {}
-T {Cp1 = 335f    0.735 pF of the prototype less 0.40 pF of drain node (driver and its strap)} 60 -115 0 0 0.2 0.2 {}
+T {Cp1 = 305f    0.735 pF of node capacitance less 0.43 pF of drain node (driver and its strap)} 60 -115 0 0 0.2 0.2 {}
 
 T {series resonator} 600 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 660 -200 0 0 {name=C2 model=cap_cmim w=16.70e-6 l=16.70e-6 m=1 spiceprefix=X}

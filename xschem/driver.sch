@@ -10,8 +10,8 @@ C {ipin.sym} -360 -180 0 0 {name=p2 lab=G}
 C {iopin.sym} -260 -220 0 0 {name=p3 lab=VDDRF}
 C {iopin.sym} -260 -180 0 0 {name=p4 lab=VSSRF}
 T {The gate has no bias, so the driver conducts only during the pulse (class C).
-The drain rings about VDDRF through Lp1 from VDDRF - 1.1 V to VDDRF + 1.3 V. The filter drives it into triode
-at every corner, which holds the current spread near 1.4 between ss_hot and ff_cold.} -360 -120 0 0 0.2 0.2 {}
+The drain rings about VDDRF through Lp1. At ff_cold it bottoms out near 0.15 V and the current compresses,
+and at ss_hot it stays linear.} -360 -120 0 0 0.2 0.2 {}
 
 T {cascode, isolated p-well} 0 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 -200 0 0 {name=M2 l=0.13u w=560u ng=280 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -26,24 +26,24 @@ T {bulk on MID          drawn in its own p-well over nBuLay (nmosi), so the drai
 appears only as drain-source voltage. With the bulk on VSSRF the drain-bulk voltage exceeds 1.5 V.} 120 -200 0 0 0.2 0.2 {}
 
 T {switch} 0 -60 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 60 40 0 0 {name=M1 l=0.13u w=150u ng=75 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 40 0 0 {name=M1 l=0.13u w=110u ng=55 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 10 0 1 {name=l5 lab=MID}
 C {lab_pin.sym} 40 40 0 0 {name=l6 lab=G}
 C {lab_pin.sym} 80 40 0 1 {name=l7 lab=VSSRF}
 C {lab_pin.sym} 80 70 0 1 {name=l8 lab=VSSRF}
-T {W = 150u, ng = 75    the drain bottoms out at every corner with this filter, so a narrower switch loses little
-current (36 mA at ss_hot, 51 mA at ff_cold) and lightens the gate for the pulse path} 120 -10 0 0 0.2 0.2 {}
+T {W = 280u, ng = 140   at ss_hot the drain stays linear and the amplitude follows this width, so it is kept at
+the gate load the pulse path is sized for (about 400 fF of gate charge per volt at tt)} 120 -10 0 0 0.2 0.2 {}
 T {L = 0.13u            minimum length for the fastest turn-on} 120 15 0 0 0.2 0.2 {}
 
-T {MID precharge} 0 140 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 240 0 0 {name=M3 l=0.13u w=90u ng=45 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MID lift} 0 140 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 240 0 0 {name=M3 l=0.13u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 210 0 1 {name=l13 lab=VDDRF}
-C {lab_pin.sym} 40 240 0 0 {name=l14 lab=G}
-C {lab_pin.sym} 80 240 0 1 {name=l15 lab=VDDRF}
+C {lab_pin.sym} 40 240 0 0 {name=l14 lab=D}
+C {lab_pin.sym} 80 240 0 1 {name=l15 lab=MID}
 C {lab_pin.sym} 80 270 0 1 {name=l16 lab=MID}
-T {W = 90u, ng = 45     pulls MID back to VDDRF as soon as the gate falls, before the drain rings up,
-so the cascode drain-source voltage stays near 1.3 V at ff_cold instead of 1.68 V.
-Switch and precharge together present 345 fF of gate charge per volt at tt, against 403 fF of the former 280u switch} 120 190 0 0 0.2 0.2 {}
+T {W = 40u, ng = 20     gate on D, in the cascode p-well. When the drain rings up after the pulse it lifts MID
+toward VDDRF within tens of ps, so the cascode drain-source voltage follows its drain-gate voltage instead
+of the full drain peak. It loads D (about 30 fF, inside the drain node taken out of Cp1) and not the gate.} 120 190 0 0 0.2 0.2 {}
 
 T {wire loads} 600 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 620 -200 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}

@@ -115,29 +115,29 @@ meas tran out_min min v(OUT) from=0.5n to=10.5n
 let vpp = out_max - out_min
 
 * find the worst voltage across every terminal pair of the driver devices, bulk included
-* The cascode bulk is MID (its own p-well), the switch bulk VSSRF and the precharge bulk VDDRF.
+* The cascode and the lift have their bulk on MID (their own p-well), the switch on VSSRF.
 let casc_ds = abs(v(D) - v(xdrv.mid))
 let casc_dg = abs(v(D) - v(VDDRF))
 let casc_gs = abs(v(VDDRF) - v(xdrv.mid))
 let sw_ds = abs(v(xdrv.mid) - v(VSSRF))
 let sw_dg = abs(v(xdrv.mid) - v(G))
 let sw_gs = abs(v(G) - v(VSSRF))
-let pre_sd = abs(v(VDDRF) - v(xdrv.mid))
-let pre_sg = abs(v(VDDRF) - v(G))
-let pre_dg = abs(v(xdrv.mid) - v(G))
+let lift_ds = abs(v(VDDRF) - v(xdrv.mid))
+let lift_dg = abs(v(VDDRF) - v(D))
+let lift_gs = abs(v(D) - v(xdrv.mid))
 meas tran casc_ds_max max casc_ds from=0.5n to=10.5n
 meas tran casc_dg_max max casc_dg from=0.5n to=10.5n
 meas tran casc_gs_max max casc_gs from=0.5n to=10.5n
 meas tran sw_ds_max max sw_ds from=0.5n to=10.5n
 meas tran sw_dg_max max sw_dg from=0.5n to=10.5n
 meas tran sw_gs_max max sw_gs from=0.5n to=10.5n
-meas tran pre_sd_max max pre_sd from=0.5n to=10.5n
-meas tran pre_sg_max max pre_sg from=0.5n to=10.5n
-meas tran pre_dg_max max pre_dg from=0.5n to=10.5n
+meas tran lift_ds_max max lift_ds from=0.5n to=10.5n
+meas tran lift_dg_max max lift_dg from=0.5n to=10.5n
+meas tran lift_gs_max max lift_gs from=0.5n to=10.5n
 let casc_peak = max(max(casc_ds_max, casc_dg_max), casc_gs_max)
 let sw_peak = max(max(sw_ds_max, sw_dg_max), sw_gs_max)
-let pre_peak = max(max(pre_sd_max, pre_sg_max), pre_dg_max)
-let vds_peak_v = max(max(casc_peak, sw_peak), pre_peak)
+let lift_peak = max(max(lift_ds_max, lift_dg_max), lift_gs_max)
+let vds_peak_v = max(max(casc_peak, sw_peak), lift_peak)
 
 * find the drain window
 meas tran drain_min_v min v(D) from=0.5n to=10.5n
@@ -165,7 +165,7 @@ meas tran e_standin integ p_standin from=0.5n to=10.5n
 let energy_pj = (e_all - e_standin)*1e12
 let energy_standin_pj = e_standin*1e12
 
-print skew_ps w_in_ps w_gate_ps g_height id_peak_ma vpp vds_peak_v casc_peak sw_peak pre_peak drain_min_v drain_max_v mid_max_v buf_in_peak_v droop_pct energy_pj energy_standin_pj
+print skew_ps w_in_ps w_gate_ps g_height id_peak_ma vpp vds_peak_v casc_peak sw_peak lift_peak drain_min_v drain_max_v mid_max_v buf_in_peak_v droop_pct energy_pj energy_standin_pj
 wrdata output_wave.txt v(OUT) i(vid) v(G) v(D)
 .endc
 .end

@@ -16,7 +16,7 @@ CMIM_SIDE = (7.0, 75.0)
 C3_MAX = 2.0e-12
 
 # drain node of the driver with its strap, and the loads of the top level
-DRAIN_CAP = 0.40e-12
+DRAIN_CAP = 0.43e-12
 N3_WIRE = 20e-15
 OUT_LOAD = 120e-15
 

@@ -46,10 +46,11 @@ def main():
 
     # energy of one period from both supplies
     energy = 0.0
-    for volts, amps in SUPPLIES:
+    for domain, (volts, amps) in zip(("core", "rf"), SUPPLIES):
         t_supply, v_supply = window(*waves[volts], *PERIOD)
         _, i_supply = window(*waves[amps], *PERIOD)
         energy += measure.energy(t_supply, v_supply, -i_supply)
+        print(f"charge_{domain}_pc = {measure.energy(t_supply, 1.0, -i_supply) * 1e12:.3f}")
     print(f"energy_pj = {energy * 1e12:.3f}")
 
     # driver device voltages over the whole run
@@ -68,6 +69,12 @@ def main():
     t_rf, rail = window(waves[VDDRF][0], vddrf - vssrf, *PERIOD)
     before = float(np.mean(rail[t_rf < PERIOD[0] + 0.8e-9]))
     print(f"droop_pct = {(before - float(np.min(rail))) / before * 100:.3f}")
+
+    # ringing left on the RF rails and the driver gate once the pulse has died
+    quiet = (PERIOD[0] + 4e-9, PERIOD[1])
+    for label, name, values in (("rail", VDDRF, vddrf - vssrf), ("vssrf", VSSRF, vssrf), ("gate", GATE, gate)):
+        _, level = window(waves[name][0], values, *quiet)
+        print(f"{label}_ring_mv = {np.max(np.abs(level - np.mean(level))) * 1e3:.3f}")
 
     # record the trim and the cost
     print(f"code = {code}")

@@ -9,16 +9,30 @@ from biedgepulser import bench
 CASES = Path(__file__).parent / "cases"
 
 
-def test_compose_puts_the_corner_first_and_parameters_last(tmp_path):
-    text = bench.compose(CASES / "compose_deck.sp", {"code": 7}, header="/h/header.spice", netlist="/n/cells.spice")
+@pytest.fixture
+def header(tmp_path):
+    path = tmp_path / "header.spice"
+    path.write_text("* tt\n.lib models.lib mos_tt\n.temp 27\n.param vdd=1.2\n.param code=3\n")
+    return str(path)
+
+
+def test_compose_puts_the_corner_first_and_parameters_last(header):
+    text = bench.compose(CASES / "compose_deck.sp", {"code": 7}, header=header, netlist="/n/cells.spice")
     lines = text.split("\n")
     assert lines[0] == "* sample deck for compose"
-    assert lines[1] == '.include "/h/header.spice"'
+    assert lines[1] == f'.include "{header}"'
     assert lines[2] == '.include "/n/cells.spice"'
     board = (CASES / "../../benches/board.spice").resolve()
     assert f'.include "{board}"' in lines
-    assert lines.index(".param code=7") > lines.index(".param code=0")
+    assert lines.index(".param code=7") > lines.index(".param code=3") > lines.index(".param code=0")
+    assert lines.index(".param vdd=1.2") > lines.index(".control")
+    assert ".lib models.lib mos_tt" not in lines and ".temp 27" not in lines
     assert lines[-2] == ".end" and text.count(".end\n") == 1
+
+
+def test_compose_fails_without_a_readable_header(tmp_path):
+    with pytest.raises(ValueError, match="header"):
+        bench.compose(CASES / "compose_deck.sp", header=str(tmp_path / "missing.spice"), netlist="n")
 
 
 def test_compose_needs_the_corner(monkeypatch):
@@ -28,11 +42,11 @@ def test_compose_needs_the_corner(monkeypatch):
         bench.compose(CASES / "compose_deck.sp")
 
 
-def test_compose_needs_a_title(tmp_path):
+def test_compose_needs_a_title(tmp_path, header):
     deck = tmp_path / "untitled.sp"
     deck.write_text(".param a=1\n.end\n")
     with pytest.raises(ValueError):
-        bench.compose(deck, header="h", netlist="n")
+        bench.compose(deck, header=header, netlist="n")
 
 
 def test_run_reports_a_failed_deck(tmp_path):
@@ -40,8 +54,8 @@ def test_run_reports_a_failed_deck(tmp_path):
         bench.run("* broken\nR1 a 0 1k\n.control\nrun\nprint v(nowhere)\n.endc\n.end\n", tmp_path, "broken")
 
 
-def test_compose_puts_extra_lines_ahead_of_the_control_block():
-    text = bench.compose(CASES / "compose_deck.sp", header="h", netlist="n", extra=["Vmark mark 0 0"])
+def test_compose_puts_extra_lines_ahead_of_the_control_block(header):
+    text = bench.compose(CASES / "compose_deck.sp", header=header, netlist="n", extra=["Vmark mark 0 0"])
     lines = text.split("\n")
     assert lines.index("Vmark mark 0 0") == lines.index(".control") - 1
 
@@ -63,9 +77,9 @@ def test_breakpoints_reject_windows_out_of_order():
         bench.breakpoints([(2e-9, 1e-9)])
 
 
-def test_compose_refuses_extra_lines_without_a_control_block(tmp_path):
+def test_compose_refuses_extra_lines_without_a_control_block(tmp_path, header):
     deck = tmp_path / "plain.sp"
     deck.write_text("* no control block\nR1 a 0 1k\n.end\n")
-    assert "R1 a 0 1k" in bench.compose(deck, header="h", netlist="n")
+    assert "R1 a 0 1k" in bench.compose(deck, header=header, netlist="n")
     with pytest.raises(ValueError):
-        bench.compose(deck, header="h", netlist="n", extra=["Vmark mark 0 0"])
+        bench.compose(deck, header=header, netlist="n", extra=["Vmark mark 0 0"])

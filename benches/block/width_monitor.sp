@@ -5,9 +5,10 @@
 Vpulse g_s 0 PULSE(0 {vdd_rf} 1n {edge} {edge} {width-edge} {period})
 Rsource g_s g 10
 
-* tester meter
-Cmeter wmon 0 10p
-Rmeter wmon 0 10meg
+* tester meter through the package
+Lmeter wmon meter 0.5n
+Cmeter meter 0 10p
+Rmeter meter 0 10meg
 
 Xdut g wmon 0 width_monitor
 

@@ -15,6 +15,9 @@ FAILURE = re.compile(r"^\s*(error\b|fatal\b)|error:|timestep too small|simulatio
 def compose(deck, params=None, header=None, netlist=None, extra=()):
     """A runnable deck: the kit header and cell netlists first, includes made absolute, parameters last.
 
+    The header's own .param lines are repeated after the body, so that a
+    corner's parameters override the defaults a deck keeps for runs by hand.
+
     header and netlist default to $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Lines in
     extra go in ahead of the control block.
     """
@@ -42,9 +45,13 @@ def compose(deck, params=None, header=None, netlist=None, extra=()):
     if extra:
         raise ValueError(f"{deck}: no .control line to put the extra lines ahead of")
 
-    # add the corner and the parameters
+    # repeat the corner's parameters after the deck's defaults, since the last .param wins
+    try:
+        corner = [line for line in Path(header).read_text().split("\n") if line.lower().startswith(".param")]
+    except OSError as error:
+        raise ValueError(f"can't read the corner header {header}: {error}") from error
     parameters = [f".param {name}={value}" for name, value in (params or {}).items()]
-    return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', *body, *parameters, ".end", ""])
+    return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', *body, *corner, *parameters, ".end", ""])
 
 
 def run(text, folder, name):

@@ -1,5 +1,6 @@
 * OOK symbols 10110010 at 16 Mb/s
 .include board.spice
+.include ../spice/prbs9_idle.spice
 .include ../spice/biedgepulser.spice
 
 * one symbol per 62.5 ns clock, each bit set 15.6 ns before its rising edge

@@ -1,5 +1,6 @@
 * three pulses at 100 MHz
 .include board.spice
+.include ../spice/prbs9_idle.spice
 .include ../spice/biedgepulser.spice
 
 * a 1 on every clock, the third period is the one measured

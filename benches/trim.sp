@@ -1,6 +1,7 @@
 * trim sweep of the pulse width
 .include board.spice
 .include one_pulse.spice
+.include ../spice/prbs9_idle.spice
 .include ../spice/biedgepulser.spice
 
 .control

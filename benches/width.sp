@@ -1,6 +1,7 @@
 * pulse width at one trim code
 .include board.spice
 .include one_pulse.spice
+.include ../spice/prbs9_idle.spice
 .include ../spice/biedgepulser.spice
 
 .control

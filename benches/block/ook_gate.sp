@@ -28,7 +28,8 @@ Rrst rst_source rst_n 50
 Vprbs prbs_source 0 pwl(0 0 162.45n 0 162.55n {vdd})
 Rprbs prbs_source prbs_en 1k
 
-Xdut clk data rst_n prbs_en gclk vdd_block vss_block ook_gate
+Xdut clk data rst_n prbs_en gclk vdd_block vss_block prbs shift_clk ook_gate
+Xprbs shift_clk rst_n prbs vdd_block vss_block prbs9
 
 * splitter input stand-in
 Vload vdd_block vdd_load 0

@@ -13,7 +13,7 @@ BENCH ?= trim
 CORNER ?= tt
 SIGNOFF_RUN := build/signoff/biedgepulser
 
-.PHONY: all venv netlist sim demo plots area signoff test clean
+.PHONY: all venv netlist sim demo plots area benchmark signoff test clean
 
 all: netlist
 
@@ -56,6 +56,10 @@ plots: venv
 # MIM area of the schematics, for the datasheet
 area: netlist venv
 	$(RUN) PYTHONPATH=python python -m biedgepulser.area $(NETLISTS)
+
+# speed of the measurements, kept out of the tests so that a busy machine fails nothing
+benchmark: venv
+	$(RUN) PYTHONPATH=python python -m biedgepulser.benchmark
 
 signoff: netlist venv
 	@for config in $(CONFIGS); do \

@@ -122,7 +122,7 @@ inductor_q10.
        current 22 uA at tt.
    * - width_monitor
      - G WMON VSSRF
-     - rppd 50 kohm and cap_cmim 34 pF (tau 1.7 us).
+     - rppd 10 kohm and cap_cmim 34 pF (tau 0.34 us).
    * - bessel_filter
      - IN OUT VDDRF VSSRF
      - Lp1 1.11 nH (to VDDRF) and Cp1 167 fF shunt, Cs1 603 fF and Ls1

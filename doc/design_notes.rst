@@ -61,8 +61,8 @@ The RF droop is read as the rail VDDRF - VSSRF at the block, against its mean
 just before the pulse.
 
 A test pin WMON was added for the production trim. It carries the driver gate
-through 10 kohm of rppd onto 34 pF, so it settles to the gate voltage averaged
-over the clock period. The trim bench keeps the code whose reading is nearest
+through an rppd and cap_cmim low-pass (values in ``architecture.rst``), so it
+settles to the gate voltage averaged over the clock period. The trim bench keeps the code whose reading is nearest
 75 ps, as a tester must, and the pulse and ook benches bisect on the same
 reading. The block bench ``width_monitor`` drives the monitor with 75 ps pulses
 at 100 MHz from the reading predicted by the pulse area and shows that it holds

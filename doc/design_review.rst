@@ -111,8 +111,8 @@ case is on the pending list (``signoff/pending``).
      - A tester has only OUT, whose amplitude and spectrum don't give the
        width, so the production trim can't be carried out on a real part.
      - Blocks the production trim
-     - The WMON pin carries the driver gate through 10 kohm of rppd onto
-       34 pF of cap_cmim, about 9 mV for 75 ps at 100 MHz. The trim bench
+     - The WMON pin carries the driver gate through an rppd and cap_cmim
+       low-pass, about 9 mV for 75 ps at 100 MHz. The trim bench
        keeps the code whose WMON reading is nearest 75 ps, and the pulse and
        ook benches bisect on the same reading.
      - Rows ``pulse_width`` and ``pulse_width_mismatch`` (code chosen from

@@ -1,7 +1,6 @@
 """Tests of the pulse measurements"""
 
 import math
-import time
 
 import numpy as np
 import pytest
@@ -300,17 +299,25 @@ def test_fourier_keeps_the_shape_of_f():
     assert np.shape(measure.fourier(t, v, np.ones((2, 3)) * 1e9)) == (2, 3)
 
 
-def test_fourier_is_fast_on_a_long_record():
+def test_fourier_takes_the_slow_sum_only_at_the_lowest_frequencies(monkeypatch):
     sigma = 30 * PS
     t = uneven_grid(0, 10e-9, 20000, seed=8)
     v = gaussian(t, 5e-9, sigma)
     f = np.linspace(0, 30 * GHZ, 2000)
-    started = time.perf_counter()
+
+    # count the frequencies that take the per-segment sum
+    slow = []
+    segments = measure._fourier_segments
+
+    def counted(tau, values, omega):
+        slow.extend(omega)
+        return segments(tau, values, omega)
+
+    monkeypatch.setattr(measure, "_fourier_segments", counted)
     spectrum = measure.fourier(t, v, f)
-    elapsed = time.perf_counter() - started
     expected = sigma * np.sqrt(2 * np.pi) * np.exp(-2 * (np.pi * sigma * f) ** 2)
     np.testing.assert_allclose(np.abs(spectrum), expected, rtol=0, atol=1e-4 * expected[0])
-    assert elapsed < 10
+    assert 0 < len(slow) <= f.size // 100
 
 
 def test_fourier_with_nan_frequency_fails():

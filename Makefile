@@ -13,7 +13,7 @@ BENCH ?= trim
 CORNER ?= tt
 SIGNOFF_RUN := build/signoff/biedgepulser
 
-.PHONY: all venv netlist sim demo plots area benchmark signoff test clean
+.PHONY: all venv netlist sim block demo plots area benchmark signoff test clean
 
 all: netlist
 
@@ -39,6 +39,10 @@ build/netlist/%.spice: xschem/%.sch
 # one bench at one corner, for example make sim BENCH=pulse CORNER=ss_hot
 sim: netlist venv
 	$(RUN) signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+# one block bench or crossing on the schematics, for example make block BENCH=block_output CORNER=ss_bcs_cold
+block: netlist venv
+	$(RUN) signoff sim benches/blocks.toml $(BENCH) --corner $(CORNER) --out build/blocks/$(BENCH) --samples 0
 
 # the whole circuit at typical, with its pulse and spectrum
 demo: netlist venv

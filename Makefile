@@ -13,7 +13,7 @@ BENCH ?= trim
 CORNER ?= tt
 SIGNOFF_RUN := build/signoff/biedgepulser
 
-.PHONY: all venv netlist sim demo plots area signoff test clean
+.PHONY: all venv netlist sim block demo plots area benchmark signoff test clean
 
 all: netlist
 
@@ -40,6 +40,10 @@ build/netlist/%.spice: xschem/%.sch
 sim: netlist venv
 	$(RUN) signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
+# one block bench or crossing on the schematics, for example make block BENCH=block_output CORNER=ss_bcs_cold
+block: netlist venv
+	$(RUN) signoff sim benches/blocks.toml $(BENCH) --corner $(CORNER) --out build/blocks/$(BENCH) --samples 0
+
 # the whole circuit at typical, with its pulse and spectrum
 demo: netlist venv
 	$(RUN) signoff sim $(CONFIG) pulse --corner tt --samples 0
@@ -56,6 +60,10 @@ plots: venv
 # MIM area of the schematics, for the datasheet
 area: netlist venv
 	$(RUN) PYTHONPATH=python python -m biedgepulser.area $(NETLISTS)
+
+# speed of the measurements, kept out of the tests so that a busy machine fails nothing
+benchmark: venv
+	$(RUN) PYTHONPATH=python python -m biedgepulser.benchmark
 
 signoff: netlist venv
 	@for config in $(CONFIGS); do \

@@ -1,5 +1,6 @@
 """Output pulse at the trimmed code"""
 
+import os
 import sys
 from pathlib import Path
 
@@ -8,12 +9,13 @@ sys.path.insert(0, str(HERE.parent / "python"))
 
 import numpy as np  # noqa: E402
 
-from biedgepulser import bench, measure, spectrum  # noqa: E402
+from biedgepulser import bench, measure, spectrum, waveform  # noqa: E402
 
 GATE = "v(xdut.gate)"
 OUT = "v(out)"
 DRAIN = "v(xdut.drain)"
 MIDDLE = "v(xdut.xcore.xdriver.mid)"
+CURRENT = "i(cascode)"
 VDDRF = "v(vddrf)"
 VSSRF = "v(vssrf)"
 SUPPLIES = [("v(vdd_pin)", "i(vvdd)"), ("v(vddrf_pin)", "i(vvddrf)")]
@@ -61,6 +63,7 @@ def main():
     print(f"energy_pj = {energy * 1e12:.3f}")
 
     # driver device voltages over the whole run, bulk included
+    _, gate = waves[GATE]
     _, vddrf = waves[VDDRF]
     _, vssrf = waves[VSSRF]
     nodes = {name: waves[name][1] for name in (DRAIN, MIDDLE, GATE, VDDRF, VSSRF)}
@@ -68,6 +71,14 @@ def main():
     for label, peak in peaks.items():
         print(f"{label} peak {peak:.3f} V")
     print(f"vds_peak_v = {worst:.4f}")
+
+    # drain window and drive current of the measured period
+    t_drain, drain = window(*waves[DRAIN], *PERIOD)
+    print(f"drain_min_v = {float(np.min(drain)):.4f}")
+    print(f"drain_max_v = {float(np.max(drain)):.4f}")
+    current_file = Path(os.environ.get("SIGNOFF_DIR", ".")) / "pulse" / "pulse_current"
+    t_current, current = window(*waveform.read_wrdata(current_file, [CURRENT])[CURRENT], *PERIOD)
+    print(f"id_peak_ma = {float(np.max(current)) * 1e3:.3f}")
 
     # RF rail droop at the third pulse
     t_rf, rail = window(waves[VDDRF][0], vddrf - vssrf, *PERIOD)

@@ -98,8 +98,24 @@ MID recovers from the pulse.
      - 2.29 V
      - 2.23 V / 2.17 V
      - no gain, and the smaller drain node detunes the filter
-   * - 7. Switch 280u, NMOS lift from VDDRF to MID with its gate on D
+   * - 7. Switch 280u, NMOS lift 40u from VDDRF to MID with its gate on D
      - pulse ss_hot / ff_cold
      - 1.37 V / 2.11 V
      - 1.20 V / 1.86 V cascode drain-gate
-     - drain-source fixed, drain-gate remains
+     - drain-source now follows drain-gate, which remains
+   * - 8. Switch 110u with the lift
+     - pulse ss_hot / ff_cold
+     - 0.87 V / 1.72 V
+     - 1.14 V / 1.42 V cascode drain-gate
+     - met, ss_hot below the 0.9 V aim
+   * - 9. As 8, after the package feeds on every bench pin and the MOS
+       decoupling
+     - pulse ss_hot / ff_cold
+     - 0.92 V / 1.85 V
+     - 1.14 V / 1.43 V cascode drain-gate
+     - met, spectrum 5.34 dB at ff_cold
+   * - 10. Switch 130u with the lift
+     - pulse ss_hot / ff_cold
+     - 1.04 V / 1.94 V
+     - 1.14 V / 1.52 V cascode drain-gate
+     - missed at ff_cold

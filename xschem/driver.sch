@@ -10,8 +10,8 @@ C {ipin.sym} -360 -180 0 0 {name=p2 lab=G}
 C {iopin.sym} -260 -220 0 0 {name=p3 lab=VDDRF}
 C {iopin.sym} -260 -180 0 0 {name=p4 lab=VSSRF}
 T {The gate has no bias, so the driver conducts only during the pulse (class C).
-The drain rings about VDDRF through Lp1. At ff_cold it bottoms out near 0.15 V and the current compresses,
-and at ss_hot it stays linear.} -360 -120 0 0 0.2 0.2 {}
+The drain rings about VDDRF through Lp1. At ff_cold it bottoms out near 0.25 V and the current compresses,
+and at ss_hot it stays linear. The drain peak after the pulse (VDDRF + 1.45 V at ff_cold) sets the stress.} -360 -120 0 0 0.2 0.2 {}
 
 T {cascode, isolated p-well} 0 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 -200 0 0 {name=M2 l=0.13u w=560u ng=280 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -19,20 +19,20 @@ C {lab_pin.sym} 80 -230 0 1 {name=l1 lab=D}
 C {lab_pin.sym} 40 -200 0 0 {name=l2 lab=VDDRF}
 C {lab_pin.sym} 80 -200 0 1 {name=l3 lab=MID}
 C {lab_pin.sym} 80 -170 0 1 {name=l4 lab=MID}
-T {W = 560u, ng = 280   twice the switch area budget, so MID stays low during the pulse and the drain can swing
-down to 0.2 V before the current compresses} 120 -250 0 0 0.2 0.2 {}
+T {W = 560u, ng = 280   wide, so MID stays low during the pulse and the drain can swing down to 0.25 V
+before the current compresses. Its drain is most of the 0.43 pF taken out of Cp1} 120 -250 0 0 0.2 0.2 {}
 T {L = 0.13u            minimum length, its gate is static on VDDRF} 120 -225 0 0 0.2 0.2 {}
 T {bulk on MID          drawn in its own p-well over nBuLay (nmosi), so the drain peak of up to 2.6 V at ff_cold
 appears only as drain-source voltage. With the bulk on VSSRF the drain-bulk voltage exceeds 1.5 V.} 120 -200 0 0 0.2 0.2 {}
 
 T {switch} 0 -60 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 60 40 0 0 {name=M1 l=0.13u w=110u ng=55 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 40 0 0 {name=M1 l=0.13u w=116u ng=58 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 10 0 1 {name=l5 lab=MID}
 C {lab_pin.sym} 40 40 0 0 {name=l6 lab=G}
 C {lab_pin.sym} 80 40 0 1 {name=l7 lab=VSSRF}
 C {lab_pin.sym} 80 70 0 1 {name=l8 lab=VSSRF}
-T {W = 280u, ng = 140   at ss_hot the drain stays linear and the amplitude follows this width, so it is kept at
-the gate load the pulse path is sized for (about 400 fF of gate charge per volt at tt)} 120 -10 0 0 0.2 0.2 {}
+T {W = 116u, ng = 58    sets the drive: 110u gave 0.92 Vpp at ss_hot and 1.43 V on the cascode at ff_cold,
+130u gave 1.04 Vpp and 1.52 V (pulse bench). A light gate also lets the slow-corner pulse reach full height} 120 -10 0 0 0.2 0.2 {}
 T {L = 0.13u            minimum length for the fastest turn-on} 120 15 0 0 0.2 0.2 {}
 
 T {MID lift} 0 140 0 0 0.3 0.3 {}

@@ -1,8 +1,8 @@
-* supply order bench, VDDRF up while VDD is 0
+* supply order bench, VDDRF up while VDD is 0, then VDD
 
 
-* keep VDD and the edge sources at 0 and ramp VDDRF through its feed
-vdd sup_vdd 0 0
+* keep VDD and the edge sources at 0 and ramp VDDRF through its feed, then bring VDD up
+vdd sup_vdd 0 pwl(0 0 200n 0 220n {vdd})
 rdd sup_vdd pkg_vdd 0.2
 ldd pkg_vdd VDD 0.5n
 vss sup_vss 0 0
@@ -33,7 +33,7 @@ rload OUT 0 50
 .control
 set num_threads=1
 save v(G) v(Y) v(OUT) v(VDDRF) i(vid) i(vrf)
-tran 50p 200n 0 50p
+tran 50p 300n 0 50p
 
 * measure the idle figures once VDDRF has settled
 meas tran g_max_v max v(G) from=0 to=200n
@@ -43,6 +43,13 @@ meas tran irf_idle avg i(vrf) from=150n to=200n
 meas tran out_max_v max v(OUT) from=30n to=200n
 let id_idle_ua = id_idle*1e6
 let irf_idle_ua = -irf_idle*1e6
-print g_max_v g_end_v id_idle_ua irf_idle_ua out_max_v
+
+* look for a pulse when VDD arrives
+meas tran g_vdd_max_v max v(G) from=200n to=300n
+meas tran out_vdd_max_v max v(OUT) from=200n to=300n
+meas tran id_vdd_peak max i(vid) from=200n to=300n
+let id_vdd_peak_ma = id_vdd_peak*1e3
+print g_max_v g_end_v id_idle_ua irf_idle_ua out_max_v g_vdd_max_v out_vdd_max_v id_vdd_peak_ma
+
 .endc
 .end

@@ -1,11 +1,15 @@
 * bessel filter AC bench
 
 * hold the rails with ideal sources, which are AC ground
+vdd VDD 0 {vdd}
+vss VSS 0 0
 vrf VDDRF 0 {vdd_rf}
 vsr VSSRF 0 0
 
-* hold the driver off, so that it presents its drain node at IN, with the strap of the top level
-xdrv D VSSRF VDDRF VSSRF driver
+* hold the driver off through its buffer at rest, so that it presents its drain node at IN, with the strap of the top level
+vy Y VSS 0
+xbuf Y G VDD VSS VDDRF VSSRF pulse_buffer
+xdrv D G VDDRF VSSRF driver
 XCw_drain D VSSRF cparasitic c=30f
 iin VDDRF D dc 0 ac 1
 xfil D OUT VDDRF VSSRF bessel_filter

@@ -97,33 +97,68 @@ Transimpedance
 --------------
 
 The AC testbench ``benches/block/filter_ac.sp`` drives the drain with a 1 A AC
-current while the driver is off and its strap is in place, and it prints the
+current while the driver is held off by its buffer and its strap is in place, and it prints the
 peak, the -3 dB and -10 dB bands, the ripple (the deepest dip between two
 higher points inside the -10 dB band) and the attenuation from the peak at the
 mask corners. Run it with
-``signoff sim signoff/biedgepulser.toml block_filter_ac --corner tt``.
+``signoff sim benches/blocks.toml block_filter_ac --corner tt,ss_hot,ss_cold,ff_cold``
+(one corner with ``make block BENCH=block_filter_ac CORNER=tt``); the figures
+below are from that run. The loss compares the power driven into the
+drain with the power in the load.
 
 .. list-table:: Schematic, block_filter_ac
    :header-rows: 1
 
    * - Figure
      - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
    * - Peak transimpedance
-     - 40.9 ohm at 6.43 GHz
+     - 42.1 ohm at 6.56 GHz
+     - 41.6 ohm at 6.50 GHz
+     - 41.6 ohm at 6.50 GHz
+     - 42.6 ohm at 6.58 GHz
    * - -3 dB band
-     - 4.42 to 10.81 GHz
+     - 4.56 to 10.97 GHz
+     - 4.57 to 10.69 GHz
+     - 4.57 to 10.69 GHz
+     - 4.56 to 11.25 GHz
    * - -10 dB band
-     - 3.25 to 13.10 GHz
+     - 3.28 to 13.16 GHz
+     - 3.17 to 12.78 GHz
+     - 3.17 to 12.78 GHz
+     - 3.42 to 13.56 GHz
    * - In-band ripple
      - 0 dB
+     - 0 dB
+     - 0 dB
+     - 0 dB
    * - Attenuation at 0.96 GHz
-     - -52.4 dB
+     - -52.7 dB
+     - -51.1 dB
+     - -51.2 dB
+     - -54.4 dB
    * - Attenuation at 1.61 GHz
-     - -36.4 dB
+     - -36.7 dB
+     - -35.3 dB
+     - -35.3 dB
+     - -38.3 dB
    * - Attenuation at 14 GHz
-     - -12.9 dB
+     - -12.8 dB
+     - -14.1 dB
+     - -14.1 dB
+     - -11.4 dB
    * - Attenuation at 20 GHz
-     - -26.5 dB
+     - -26.6 dB
+     - -27.7 dB
+     - -27.7 dB
+     - -25.5 dB
+   * - Loss at the centre
+     - 1.43 dB
+     - 1.44 dB
+     - 1.44 dB
+     - 1.41 dB
 
 .. image:: plots/filter_ac.png
 
@@ -132,12 +167,12 @@ The plot comes from the tt run of that bench:
 ::
 
    PYTHONPATH=python .venv/bin/python -m biedgepulser.filter_design plot \
-     build/sim/filter_ac_tt/spec/block_filter_ac/tt/filter_ac.txt doc/plots/filter_ac.png "schematic, tt"
+     build/blocks/block_filter_ac/spec/block_filter_ac/tt/filter_ac.txt doc/plots/filter_ac.png "schematic, tt"
 
 The response falls monotonically on both sides of the band, with no hump or
 second passband. At 1.61 GHz, where the mask is 34 dB under its in-band level,
-the filter is 36 dB down, and the series C3 adds a fourth zero at DC. The
+the filter is 35 to 38 dB down, and the series C3 adds a fourth zero at DC. The
 lossless target is 28.6 dB down there, and the fit is allowed to fall faster
 than its target outside the band but never slower. At 14 GHz the filter alone is only
-13 dB down (the target 7.1 dB), and the spectrum there relies on the roll-off
+11 to 14 dB down (the target 7.1 dB), and the spectrum there relies on the roll-off
 of the drive pulse.

@@ -48,11 +48,22 @@ Stand-in pulse path at the slow corner
    pulse (code 14) where the stand-ins are trimmed to 75 ps at 0.93 of VDDRF
    high. The amplitude at ss_hot is therefore judged on the pulse bench only.
 
+Deck without the core supply
+   The block configuration refuses a deck that never uses ``{vdd}`` while
+   its corners set it, and the filter AC bench and the driver supply order
+   bench had none. The AC bench now holds the driver off through its buffer
+   on VDD, and the supply order bench brings VDD up at 200 ns after VDDRF, which
+   also shows that no pulse leaves when VDD arrives (0.4 mV on OUT, 1 uA of
+   drain current at tt and ff_cold, block_driver_supply_order).
+
 Attempts on the driver stress
 -----------------------------
 
 The stress row holds every terminal pair of every driver device, bulk
-included, at 1.5 V. At ff_cold the drain is driven into triode (it bottoms out
+included, at 1.5 V. The spread of drive current between ss_hot and ff_cold
+is about 2.5 with the kit's devices, and no reference was added to narrow it.
+The ff_cold drain compresses instead, and the attempts below look for a
+driver whose compression stays harmless. At ff_cold the drain is driven into triode (it bottoms out
 near 0.15 V) while Lp1 keeps building current, so it rings up to about
 VDDRF + 1.5 V after the pulse. The cascode gate is on VDDRF, so its drain-gate
 voltage is that overshoot, and its drain-source voltage is larger still while
@@ -119,3 +130,8 @@ MID recovers from the pulse.
      - 1.04 V / 1.94 V
      - 1.14 V / 1.52 V cascode drain-gate
      - missed at ff_cold
+   * - 11. Switch 116u with the lift, kept
+     - pulse tt / ss_hot / ss_cold / ff_cold
+     - 1.49 V / 0.96 V / 0.93 V / 1.88 V
+     - 1.26 V / 1.14 V / 1.15 V / 1.46 V
+     - met at every corner, 36 mV of margin at ff_cold (``doc/drain_budget.rst``)

@@ -22,8 +22,8 @@ C {lab_pin.sym} 80 -170 0 1 {name=l4 lab=MID}
 T {W = 560u, ng = 280   wide, so MID stays low during the pulse and the drain can swing down to 0.25 V
 before the current compresses. Its drain is most of the 0.43 pF taken out of Cp1} 120 -250 0 0 0.2 0.2 {}
 T {L = 0.13u            minimum length, its gate is static on VDDRF} 120 -225 0 0 0.2 0.2 {}
-T {bulk on MID          drawn in its own p-well over nBuLay (nmosi), so the drain peak of up to 2.6 V at ff_cold
-appears only as drain-source voltage. With the bulk on VSSRF the drain-bulk voltage exceeds 1.5 V.} 120 -200 0 0 0.2 0.2 {}
+T {bulk on MID          drawn in its own p-well over nBuLay (nmosi), so its drain-bulk voltage equals its drain-source
+voltage (1.46 V at most, ff_cold). With the bulk on VSSRF it would be the whole drain peak of 2.75 V.} 120 -200 0 0 0.2 0.2 {}
 
 T {switch} 0 -60 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 40 0 0 {name=M1 l=0.13u w=116u ng=58 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -32,7 +32,8 @@ C {lab_pin.sym} 40 40 0 0 {name=l6 lab=G}
 C {lab_pin.sym} 80 40 0 1 {name=l7 lab=VSSRF}
 C {lab_pin.sym} 80 70 0 1 {name=l8 lab=VSSRF}
 T {W = 116u, ng = 58    sets the drive: 110u gave 0.92 Vpp at ss_hot and 1.43 V on the cascode at ff_cold,
-130u gave 1.04 Vpp and 1.52 V (pulse bench). A light gate also lets the slow-corner pulse reach full height} 120 -10 0 0 0.2 0.2 {}
+130u gave 1.04 Vpp and 1.52 V (pulse bench). The gate takes 162 fF of charge per volt at tt, against 403 fF
+for the former 280u switch. With it the ss_hot trim lands at 75.4 ps, where the 280u switch left 84.9 ps} 120 -10 0 0 0.2 0.2 {}
 T {L = 0.13u            minimum length for the fastest turn-on} 120 15 0 0 0.2 0.2 {}
 
 T {MID lift} 0 140 0 0 0.3 0.3 {}

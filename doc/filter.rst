@@ -90,8 +90,9 @@ Drain capacitance
 
 The output resonator returns to VSSRF. With it on VDDRF, the bounce of VDDRF
 on its package feed reached OUT through Lp2 and C3, and the OOK line at
-1.6 GHz came within 1.9 dB of the -75.3 dBm/MHz mask at ff_cold in the
-output block bench (11.6 dB with the VSSRF return).
+1.6 GHz came within 1.7 dB of the -75.3 dBm/MHz mask at ff_cold in the
+output block bench, against 10.5 dB below 2.5 GHz with the VSSRF return
+(3.7 and 13.0 dB at tt).
 
 Transimpedance
 --------------

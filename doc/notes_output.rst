@@ -24,9 +24,9 @@ Textbook ladder outside the inductor range
    1.5 nH instead, and follows it within 0.47 dB in band.
 
 Supply bounce through the output resonator
-   With Lp2 and Cp2 on VDDRF, the OOK line at 1.6 GHz came within 1.9 dB of
-   the mask at ff_cold (block_output). They now return to VSSRF, which gives
-   11.6 dB there.
+   With Lp2 and Cp2 on VDDRF, the OOK line at 1.6 GHz came within 1.7 dB of
+   the mask at ff_cold (block_output, final driver). They now return to VSSRF,
+   which gives 10.5 dB below 2.5 GHz there.
 
 Cascode drain-bulk voltage
    With its bulk on VSSRF the cascode sees the whole drain voltage across

@@ -45,7 +45,7 @@ C {lab_pin.sym} 1380 -230 0 1 {name=l11 lab=N3}
 C {lab_pin.sym} 1380 -170 0 1 {name=l12 lab=VSSRF}
 T {Lp2 = 1.5n    the prototype asks 3.9 nH, so the fit holds it at the top of the range} 1260 -140 0 0 0.2 0.2 {}
 T {Cp2 = 206f    Lp2 and Cp2 return to VSSRF, not VDDRF: VDDRF bounce reached OUT through them and left
-only 1.9 dB under the mask at 1.6 GHz (ff_cold), against 11.6 dB with this return} 1260 -115 0 0 0.2 0.2 {}
+only 1.7 dB under the mask at 1.6 GHz (ff_cold), against 10.5 dB with this return} 1260 -115 0 0 0.2 0.2 {}
 
 T {output coupling} 1800 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 1860 -200 0 0 {name=C5 model=cap_cmim w=36.46e-6 l=36.46e-6 m=1 spiceprefix=X}

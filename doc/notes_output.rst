@@ -135,3 +135,60 @@ MID recovers from the pulse.
      - 1.49 V / 0.96 V / 0.93 V / 1.88 V
      - 1.26 V / 1.14 V / 1.15 V / 1.46 V
      - met at every corner, 36 mV of margin at ff_cold (``doc/drain_budget.rst``)
+
+Corner crossings
+----------------
+
+The output block bench ran once at the crossings of the block configuration
+with the final driver and filter (``signoff sim benches/blocks.toml
+block_output``, schematic). No row misses there, and none is kept as a case.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Peak current
+     - Drain window
+     - Vpp
+     - -10 dB band
+     - Mask margin
+     - Worst pair
+   * - ss_bcs_cold
+     - 22.6 mA
+     - 0.41 to 1.68 V
+     - 0.90 V
+     - 8.90 GHz
+     - 7.49 dB
+     - 1.15 V
+   * - ff_hot_low
+     - 35.3 mA
+     - 0.34 to 1.92 V
+     - 1.20 V
+     - 8.01 GHz
+     - 7.08 dB
+     - 1.12 V
+   * - ff_wcs_hot_low
+     - 34.6 mA
+     - 0.35 to 1.87 V
+     - 1.18 V
+     - 7.86 GHz
+     - 8.43 dB
+     - 1.12 V
+   * - ss_hot_rf_high
+     - 42.0 mA
+     - 0.41 to 2.30 V
+     - 1.47 V
+     - 8.05 GHz
+     - 5.80 dB
+     - 1.36 V
+   * - ff_cold_rf_low
+     - 38.0 mA
+     - 0.29 to 1.99 V
+     - 1.30 V
+     - 8.09 GHz
+     - 6.16 dB
+     - 1.16 V
+
+Note that block_output reads lower amplitudes at the slow corners than the
+pulse bench (0.78 against 0.96 Vpp at ss_hot), because its stand-ins trim the
+gate to 75 ps at its own height, so these amplitudes are a lower bound.

@@ -55,9 +55,10 @@ Modified ladder
 
 Drain capacitance
    The fit holds the whole capacitance of the drain node, 735 fF. The driver
-   presents 396 fF when it is off (measured at 6 GHz at tt, ff_cold and ss_hot,
-   within 0.5%), and its strap to the filter adds 30 fF, so 0.43 pF is taken
-   out and Cp1 is 305 fF. The reference design took 0.93 pF out of 1.43 pF for
+   presents 392 to 393 fF when it is off (measured at 6 GHz at tt, ss_hot and
+   ff_cold), and its strap to the filter adds 30 fF. The design takes out
+   0.43 pF, measured on an earlier driver with a wider switch, and Cp1 is
+   305 fF. The 7 fF difference moves the input resonance by 0.5%. The reference design took 0.93 pF out of 1.43 pF for
    its own driver.
 
 .. list-table::

@@ -191,4 +191,5 @@ block_output``, schematic). No row misses there, and none is kept as a case.
 
 Note that block_output reads lower amplitudes at the slow corners than the
 pulse bench (0.78 against 0.96 Vpp at ss_hot), because its stand-ins trim the
-gate to 75 ps at its own height, so these amplitudes are a lower bound.
+gate to 75 ps at its own height. It read lower than the pulse bench at all
+four corners, so these amplitudes are likely pessimistic.

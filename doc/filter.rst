@@ -58,8 +58,8 @@ Drain capacitance
    presents 392 to 393 fF when it is off (measured at 6 GHz at tt, ss_hot and
    ff_cold), and its strap to the filter adds 30 fF. The design takes out
    0.43 pF, measured on an earlier driver with a wider switch, and Cp1 is
-   305 fF. The 7 fF difference moves the input resonance by 0.5%. The reference design took 0.93 pF out of 1.43 pF for
-   its own driver.
+   305 fF. The 7 fF difference moves the input resonance by 0.5%. The
+   reference design took 0.93 pF out of 1.43 pF for its own driver.
 
 .. list-table::
    :header-rows: 1

@@ -1,0 +1,537 @@
+# pulse_core layout
+
+# Every block is two device rows with a routing channel between them: NMOS
+# below on a ptap rail, PMOS above under an ntap rail. Each net of a block has
+# one Metal4 track in the channel. NMOS terminals reach their track by Metal3,
+# PMOS terminals by Metal5, so the two rows never share a vertical layer.
+
+set out_dir [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+file mkdir $out_dir
+cd $out_dir
+drc off
+snap internal
+
+# geometry of the rules used here, in um
+set via_pad 0.4
+set via_cut 0.26
+set track_space 0.4
+set drop_space 0.3
+set rail_height 0.6
+set row_gap 0.45
+
+# snap to the 5 nm grid
+proc grid {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc draw {layer x1 y1 x2 y2} {
+    box values [grid [expr {min($x1,$x2)}]] [grid [expr {min($y1,$y2)}]] \
+        [grid [expr {max($x1,$x2)}]] [grid [expr {max($y1,$y2)}]]
+    paint $layer
+}
+
+# draw a via stack from metal lo to metal hi centred on x y
+proc via_stack {x y lo hi {size 0}} {
+    global via_pad via_cut
+    if {$size == 0} {set size $via_pad}
+    set h [expr {$size / 2.0}]
+    set c [expr {($size - $via_pad + $via_cut) / 2.0}]
+    for {set m $lo} {$m <= $hi} {incr m} {
+        draw m$m [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
+    }
+    for {set m $lo} {$m < $hi} {incr m} {
+        draw via$m [expr {$x-$c}] [expr {$y-$c}] [expr {$x+$c}] [expr {$y+$c}]
+    }
+}
+
+# bounding box of one layer inside a generated cell
+proc layer_box {cell layer} {
+    global blk
+    load $cell -silent
+    box values -1000 -1000 1000 1000
+    select clear
+    if {$layer eq "*"} {select area} else {select area $layer}
+    set bb [select bbox]
+    select clear
+    load $blk(name) -silent
+    return $bb
+}
+
+# start a block: its nets in track order from the bottom of the channel
+proc begin_block {name nets {widths {}}} {
+    global blk
+    array unset blk
+    set blk(name) $name
+    load $name -silent
+    set blk(nets) $nets
+    set blk(widths) $widths
+    set blk(devices) {}
+    set blk(ports) {}
+    set blk(links) {}
+    set blk(rails) {}
+    set blk(dnwell) 0
+}
+
+# one MOS device: name, n or p, total W, L, fingers, rows, drain gate source
+# Options: -x start, -dstep and -sstep tap every so many fingers pairs,
+# -gshift moves the gate tap out by that many um.
+proc mos {name type w l ng rows d gate s args} {
+    global blk
+    set opts [dict create -x {} -dstep 0 -sstep 0 -gshift 0]
+    foreach {k v} $args {dict set opts $k $v}
+    lappend blk(devices) [list mos $name $type $w $l $ng $rows $d $gate $s $opts]
+}
+
+# one rppd array: segments of length l in a row, listed as nets along the row
+# (a chain is the list of nets it joins, with its segment count)
+proc resistor_array {name l chains args} {
+    global blk
+    set opts [dict create -x {}]
+    foreach {k v} $args {dict set opts $k $v}
+    lappend blk(devices) [list res $name n 0.5 $l $chains $opts]
+}
+
+# a port: net, side L or R of the block
+proc pin {net side} {
+    global blk
+    lappend blk(ports) [list $net $side]
+}
+
+# join a rail to the track of its net at x
+proc rail_link {net side x} {
+    global blk
+    lappend blk(links) [list $net $side $x]
+}
+
+# rails: bottom (NMOS bulk) and top (PMOS bulk) nets
+proc rails {bottom top {isolated 0}} {
+    global blk
+    set blk(rails) [list $bottom $top]
+    set blk(dnwell) $isolated
+}
+
+proc net_width {net} {
+    global blk
+    if {[dict exists $blk(widths) $net]} {return [dict get $blk(widths) $net]}
+    return 0.3
+}
+
+# record a vertical wire and stop on a clash with another net
+proc claim_wire {side net x w y1 y2} {
+    global blk drop_space
+    set key claims_$side
+    if {![info exists blk($key)]} {set blk($key) {}}
+    foreach c $blk($key) {
+        lassign $c cnet cx cw cy1 cy2
+        if {$cnet eq $net} continue
+        if {abs($cx - $x) < ($cw + $w) / 2.0 + $drop_space && \
+                $y1 < $cy2 + $drop_space && $y2 > $cy1 - $drop_space} {
+            error "$blk(name): $net at x=$x clashes with $cnet at x=$cx ($side side)"
+        }
+    }
+    lappend blk($key) [list $net $x $w [expr {min($y1,$y2)}] [expr {max($y1,$y2)}]]
+}
+
+# place the generated rows of one MOS device and wire its straps
+proc place_mos {dev base cursor} {
+    global blk row_gap
+    lassign $dev kind name type w l ng rows d gate s opts
+    set nf [expr {$ng / $rows}]
+    if {$nf * $rows != $ng} {error "$name: $ng fingers do not split into $rows rows"}
+    set wf [expr {double($w) / $ng}]
+    set x0 [expr {[dict get $opts -x] ne "" ? [dict get $opts -x] : $cursor}]
+    set rail_bottom [lindex $blk(rails) 0]
+    set rail_top [lindex $blk(rails) 1]
+    set parms [list w $wf l $l nf $nf guard 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0]
+    if {$type eq "n"} {
+        lappend parms topc 1 botc 0
+        set gen sg13g2::sg13_lv_nmos
+        set cont ndc
+    } else {
+        lappend parms topc 0 botc 1
+        set gen sg13g2::sg13_lv_pmos
+        set cont pdc
+    }
+
+    # generate the first row to learn its geometry
+    set inst ${name}_probe
+    box values 0 0 0 0
+    magic::gencell $gen $inst {*}$parms
+    set cell [instance list celldef $inst]
+    select cell $inst
+    delete
+    set cb [layer_box $cell $cont]
+    set pb [layer_box $cell pc]
+    set bb [layer_box $cell *]
+    set height [expr {[lindex $bb 3] - [lindex $bb 1]}]
+
+    # column centres, contact span and gate bar, relative to the cell origin
+    set col0 [expr {[lindex $cb 0] + 0.08}]
+    set coln [expr {[lindex $cb 2] - 0.08}]
+    set pitch [expr {$nf > 0 ? ($coln - $col0) / $nf : 0}]
+    set cy1 [lindex $cb 1]
+    set cy2 [lindex $cb 3]
+    set gy [expr {([lindex $pb 1] + [lindex $pb 3]) / 2.0}]
+    set ox [lindex $bb 0]
+    set oy [lindex $bb 1]
+    set bus_w 0.4
+
+    # rows grow up from the base, the NMOS source bus below each row and
+    # the PMOS bus above it
+    set row_pitch [expr {$height + $bus_w + 0.3 + $row_gap}]
+    set xleft [expr {$x0 + 1.0}]
+    set dx [expr {$xleft - ($col0 - $ox)}]
+    set xg [expr {$xleft - 0.8 - [dict get $opts -gshift]}]
+    set xs [expr {$xleft + ($coln - $col0) + 0.8}]
+
+    for {set r 0} {$r < $rows} {incr r} {
+        if {$type eq "n"} {
+            set cell_y [expr {$base + $bus_w + 0.3 + $r * $row_pitch}]
+        } else {
+            set cell_y [expr {$base + $r * $row_pitch}]
+        }
+        box values [grid [expr {$xleft - ($col0 - $ox)}]] [grid $cell_y] [grid [expr {$xleft - ($col0 - $ox)}]] [grid $cell_y]
+        magic::gencell $gen ${name}_$r {*}$parms
+        set ty [expr {$cell_y - $oy}]
+        set c1 [expr {$cy1 + $ty}]
+        set c2 [expr {$cy2 + $ty}]
+        set gyr [expr {$gy + $ty}]
+        set mid [expr {($c1 + $c2) / 2.0}]
+        set sh [expr {max(0.3, min($c2 - $c1, 1.4))}]
+        set sy1 [expr {$mid - $sh / 2.0}]
+        set sy2 [expr {$mid + $sh / 2.0}]
+        if {$type eq "n"} {
+            set by2 [expr {$c1 - 0.3}]
+            set by1 [expr {$by2 - $bus_w}]
+        } else {
+            set by1 [expr {$c2 + 0.3}]
+            set by2 [expr {$by1 + $bus_w}]
+        }
+        set side $type
+
+        # join the sources on a bus beside the row
+        draw m1 [expr {$xleft - 0.13}] $by1 [expr {$xs + 0.2}] $by2
+        set first_odd {}
+        for {set k 0} {$k <= $nf} {incr k} {
+            set xk [expr {$xleft + $k * $pitch}]
+            if {$k % 2 == 0} {
+                if {$type eq "n"} {
+                    draw m1 [expr {$xk - 0.1}] $by1 [expr {$xk + 0.1}] [expr {$c1 + 0.05}]
+                } else {
+                    draw m1 [expr {$xk - 0.1}] [expr {$c2 - 0.05}] [expr {$xk + 0.1}] $by2
+                }
+            } else {
+                if {$first_odd eq ""} {set first_odd $xk}
+                set last_odd $xk
+                draw m1 [expr {$xk - 0.15}] $sy1 [expr {$xk + 0.15}] $sy2
+                draw via1 [expr {$xk - 0.1}] [expr {$sy1 + 0.05}] [expr {$xk + 0.1}] [expr {$sy2 - 0.05}]
+            }
+        }
+
+        # join the drains on a Metal2 strap across the row
+        set sx1 [expr {min($first_odd - 0.15, ($first_odd + $last_odd) / 2.0 - 0.3)}]
+        set sx2 [expr {max($last_odd + 0.15, ($first_odd + $last_odd) / 2.0 + 0.3)}]
+        draw m2 $sx1 $sy1 $sx2 $sy2
+        set dstep [dict get $opts -dstep]
+        if {$dstep == 0} {
+            set kd [expr {2 * (($nf + 1) / 4) + 1}]
+            if {$kd > $nf} {set kd 1}
+            set dtaps [list $kd]
+        } else {
+            set dtaps {}
+            for {set k 1} {$k <= $nf} {incr k [expr {2 * $dstep}]} {lappend dtaps $k}
+        }
+        foreach k $dtaps {
+            set xk [expr {$xleft + $k * $pitch}]
+            lappend blk(terms) [list $side $d [grid $xk] [grid $mid] 2]
+        }
+
+        # bring the gate bar out to its tap
+        draw m1 $xg [expr {$gyr - 0.105}] [expr {$xleft + 0.1}] [expr {$gyr + 0.105}]
+        lappend blk(terms) [list $side $gate [grid $xg] [grid $gyr] 1]
+
+        # tap the source bus, unless the rail takes it
+        set ybus [expr {($by1 + $by2) / 2.0}]
+        set on_rail [expr {($type eq "n" && $s eq $rail_bottom && $r == 0) || \
+                           ($type eq "p" && $s eq $rail_top && $r == $rows - 1)}]
+        if {$on_rail} {
+            lappend blk(busjoins) [list $type [expr {$xleft - 0.13}] [expr {$xs + 0.2}] $by1 $by2]
+        }
+        if {!$on_rail || $rows > 1} {
+            set sstep [dict get $opts -sstep]
+            if {$sstep == 0} {
+                lappend blk(terms) [list $side $s [grid $xs] [grid $ybus] 1]
+            } else {
+                # source taps sit half way between the drain taps
+                for {set k [expr {$sstep + 1}]} {$k <= $nf} {incr k [expr {2 * $sstep}]} {
+                    lappend blk(terms) [list $side $s [grid [expr {$xleft + $k * $pitch}]] [grid $ybus] 1]
+                }
+            }
+        }
+    }
+    set top [expr {$type eq "n" ? $base + $bus_w + 0.3 + $rows * $row_pitch - $row_gap : \
+                   $base + $rows * $row_pitch - $row_gap}]
+    return [list [expr {$xs + 1.0}] $top]
+}
+
+# place an rppd array; chains are {net_a net_b count} in order along the row
+proc place_res {dev base cursor} {
+    global blk
+    lassign $dev kind name type w l chains opts
+    set x0 [expr {[dict get $opts -x] ne "" ? [dict get $opts -x] : $cursor}]
+    set nx 0
+    foreach c $chains {incr nx [lindex $c 2]}
+    box values [grid [expr {$x0 + 1.0}]] [grid [expr {$base + 0.7}]] [grid [expr {$x0 + 1.0}]] [grid [expr {$base + 0.7}]]
+    magic::gencell sg13g2::rppd $name w $w l $l nx $nx guard 0 bar 0
+    set cell [instance list celldef $name]
+    select cell $name
+    lassign [box values] ix1 iy1 ix2 iy2
+    set pads [layer_box $cell pc]
+    set cbox [layer_box $cell *]
+
+    # segment centres and pad rows from the contact pads
+    set step [expr {$nx > 1 ? ([lindex $pads 2] - [lindex $pads 0] - 0.36) / ($nx - 1) : 0}]
+    set x_first [expr {$ix1 + [lindex $pads 0] - [lindex $cbox 0] + 0.18}]
+    set ytop [expr {$iy1 + [lindex $pads 3] - [lindex $cbox 1] - 0.08}]
+    set ybot [expr {$iy1 + [lindex $pads 1] - [lindex $cbox 1] + 0.08}]
+
+    # chain the segments in series, both ends of every chain at the top
+    set i 0
+    foreach c $chains {
+        lassign $c net_a net_b count
+        for {set j 0} {$j < $count - 1} {incr j} {
+            set xa [expr {$x_first + ($i + $j) * $step}]
+            set yj [expr {$j % 2 == 0 ? $ybot : $ytop}]
+            draw m1 [expr {$xa - 0.15}] [expr {$yj - 0.15}] [expr {$xa + $step + 0.15}] [expr {$yj + 0.15}]
+        }
+        set xa [expr {$x_first + $i * $step}]
+        set xb [expr {$x_first + ($i + $count - 1) * $step}]
+        if {$net_a eq $net_b} {
+            # tie a dummy to the bottom rail beside the array
+            set xo [expr {$i == 0 ? $xa - 0.75 : $xa + 0.45}]
+            draw m1 $xo 0.3 [expr {$xo + 0.3}] [expr {$ytop + 0.15}]
+            foreach yp [list $ytop $ybot] {
+                draw m1 [expr {min($xo, $xa - 0.15)}] [expr {$yp - 0.15}] \
+                    [expr {max($xo + 0.3, $xa + 0.15)}] [expr {$yp + 0.15}]
+            }
+        } else {
+            lappend blk(terms) [list n $net_a [grid $xa] [grid $ytop] 1]
+            lappend blk(terms) [list n $net_b [grid $xb] [grid $ytop] 1]
+        }
+        incr i $count
+    }
+    return [list [expr {$ix2 + 1.2}] $iy2]
+}
+
+# place the devices, channel, rails and wires of the current block
+proc end_block {} {
+    global blk rail_height track_space via_pad
+    set blk(terms) {}
+    set blk(busjoins) {}
+    set rail_bottom [lindex $blk(rails) 0]
+    set rail_top [lindex $blk(rails) 1]
+    set nbase [expr {$rail_height + 0.45}]
+    if {$blk(dnwell)} {set nbase [expr {$rail_height + 1.6}]}
+
+    # place the NMOS row
+    set cursor 0.6
+    if {$blk(dnwell)} {set cursor 2.4}
+    set ntop $nbase
+    set xmax 0
+    foreach dev $blk(devices) {
+        if {[lindex $dev 2] ne "n"} continue
+        if {[lindex $dev 0] eq "mos"} {
+            lassign [place_mos $dev $nbase $cursor] cursor top
+        } else {
+            lassign [place_res $dev $nbase $cursor] cursor top
+        }
+        set ntop [expr {max($ntop, $top)}]
+        set xmax [expr {max($xmax, $cursor)}]
+    }
+
+    # lay out the channel
+    set y [expr {$ntop + 1.0}]
+    if {$blk(dnwell)} {set y [expr {$ntop + 2.0}]}
+    foreach net $blk(nets) {
+        set wt [net_width $net]
+        set blk(track_$net) [expr {$y + $wt / 2.0}]
+        set y [expr {$y + $wt + $track_space}]
+    }
+    set pbase [expr {$y + 0.8}]
+
+    # place the PMOS row
+    set cursor 0.6
+    if {$blk(dnwell)} {set cursor 2.4}
+    set ptop $pbase
+    foreach dev $blk(devices) {
+        if {[lindex $dev 2] ne "p"} continue
+        lassign [place_mos $dev $pbase $cursor] cursor top
+        set ptop [expr {max($ptop, $top)}]
+        set xmax [expr {max($xmax, $cursor)}]
+    }
+    set xmax [expr {$xmax + 1.0}]
+    set xlink $xmax
+    foreach lk $blk(links) {
+        if {[lindex $lk 2] eq "end"} {set xmax [expr {$xmax + 1.0}]}
+    }
+    if {$blk(dnwell)} {set xmax [expr {$xmax + 1.8}]}
+    set blk(width) $xmax
+
+    # draw the rails with their taps
+    draw ptap 0.2 0.1 [expr {$xmax - 0.2}] [expr {$rail_height - 0.1}]
+    draw ptapc 0.35 0.22 [expr {$xmax - 0.35}] [expr {$rail_height - 0.22}]
+    draw m1 0.2 0.05 [expr {$xmax - 0.2}] [expr {$rail_height - 0.05}]
+    set ytap [expr {$ptop + 0.9}]
+    set blk(top) [expr {$ytap + $rail_height + 0.6}]
+    if {[llength $blk(nets)] > 0 || $ptop > $pbase} {
+        draw nwell 0 [expr {$pbase - 0.8}] $xmax $blk(top)
+        draw ntap 0.4 [expr {$ytap + 0.1}] [expr {$xmax - 0.4}] [expr {$ytap + $rail_height - 0.1}]
+        draw ntapc 0.55 [expr {$ytap + 0.22}] [expr {$xmax - 0.55}] [expr {$ytap + $rail_height - 0.22}]
+        draw m1 0.2 [expr {$ytap + 0.05}] [expr {$xmax - 0.2}] [expr {$ytap + $rail_height - 0.05}]
+    }
+    set blk(rail_bottom_y) [expr {$rail_height / 2.0}]
+    set blk(rail_top_y) [expr {$ytap + $rail_height / 2.0}]
+
+    # join source buses to their rail
+    foreach j $blk(busjoins) {
+        lassign $j type x1 x2 y1 y2
+        if {$type eq "n"} {
+            draw m1 $x1 0.3 $x2 $y2
+        } else {
+            draw m1 $x1 $y1 $x2 [expr {$ytap + 0.3}]
+        }
+    }
+
+    # isolate the NMOS row in a deep n-well ringed by n-well
+    if {$blk(dnwell)} {
+        set ring 1.0
+        set dy1 -1.2
+        set dy2 [expr {$pbase - 0.8 + 0.5}]
+        draw dnwell -1.2 $dy1 [expr {$xmax + 1.2}] $dy2
+        draw nwell -1.2 $dy1 [expr {-1.2 + $ring + 0.6}] $dy2
+        draw nwell [expr {$xmax + 1.2 - $ring - 0.6}] $dy1 [expr {$xmax + 1.2}] $dy2
+        draw nwell -1.2 $dy1 [expr {$xmax + 1.2}] [expr {$dy1 + $ring + 0.6}]
+        draw pwell [expr {-1.2 + $ring + 0.6}] [expr {$dy1 + $ring + 0.6}] \
+            [expr {$xmax + 1.2 - $ring - 0.6}] [expr {$pbase - 0.8}]
+        foreach {x1 x2} [list -1.0 -0.2 [expr {$xmax + 0.2}] [expr {$xmax + 1.0}]] {
+            draw ntap $x1 [expr {$dy1 + 0.2}] $x2 [expr {$pbase - 1.0}]
+            draw ntapc [expr {$x1 + 0.15}] [expr {$dy1 + 0.35}] [expr {$x2 - 0.15}] [expr {$pbase - 1.15}]
+            draw m1 [expr {$x1 + 0.1}] [expr {$dy1 + 0.3}] [expr {$x2 - 0.1}] [expr {$ytap + 0.3}]
+        }
+    }
+
+    # tap rails for nets that also have a track
+    foreach lk $blk(links) {
+        lassign $lk net side x
+        if {$x eq "end"} {
+            set x [expr {$xlink - 0.2}]
+            set xlink [expr {$xlink + 1.0}]
+        }
+        if {$side eq "n"} {
+            lappend blk(terms) [list n $net [grid $x] [grid $blk(rail_bottom_y)] 1]
+        } else {
+            lappend blk(terms) [list p $net [grid $x] [grid $blk(rail_top_y)] 1]
+        }
+    }
+
+    # drop every terminal to its track
+    foreach net $blk(nets) {set span_$net {}}
+    set groups [dict create]
+    foreach t $blk(terms) {
+        lassign $t side net x y from
+        if {![info exists blk(track_$net)]} {
+            if {$net eq $rail_bottom || $net eq $rail_top} continue
+            error "$blk(name): net $net has no track"
+        }
+        dict lappend groups "$side $net $x" [list $y $from]
+    }
+    dict for {key points} $groups {
+        lassign $key side net x
+        set yt $blk(track_$net)
+        set ys [list $yt]
+        foreach p $points {
+            lassign $p y from
+            lappend ys $y
+            if {$side eq "n"} {
+                if {$from < 3} {via_stack $x $y $from 3}
+            } else {
+                via_stack $x $y $from 5
+            }
+        }
+        set w [net_width $net]
+        set wd [expr {min(max($w, 0.3), 1.0)}]
+        set wc [expr {max($wd, $via_pad)}]
+        set y1 [tcl::mathfunc::min {*}$ys]
+        set y2 [tcl::mathfunc::max {*}$ys]
+        if {$side eq "n"} {
+            claim_wire n $net $x $wc $y1 $y2
+            draw m3 [expr {$x - $wd/2}] $y1 [expr {$x + $wd/2}] $y2
+            via_stack $x $yt 3 4 [expr {max($via_pad, $wd)}]
+        } else {
+            claim_wire p $net $x $wc $y1 $y2
+            draw m5 [expr {$x - $wd/2}] $y1 [expr {$x + $wd/2}] $y2
+            via_stack $x $yt 4 5 [expr {max($via_pad, $wd)}]
+        }
+        lappend span_$net $x
+    }
+
+    # draw the tracks, out to the block edge for ports
+    foreach net $blk(nets) {
+        set xs [set span_$net]
+        foreach pt $blk(ports) {
+            lassign $pt pnet side
+            if {$pnet ne $net} continue
+            lappend xs [expr {$side eq "L" ? 0 : $xmax}]
+        }
+        if {[llength $xs] == 0} continue
+        set w [net_width $net]
+        set yt $blk(track_$net)
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+        set x1 [expr {max($x1, 0)}]
+        set x2 [expr {min($x2, $xmax)}]
+        draw m4 $x1 [expr {$yt - $w/2}] $x2 [expr {$yt + $w/2}]
+    }
+
+    # label the ports and rails
+    foreach pt $blk(ports) {
+        lassign $pt net side
+        set xl [expr {$side eq "L" ? 0.2 : $xmax - 0.2}]
+        box values [grid $xl] [grid $blk(track_$net)] [grid $xl] [grid $blk(track_$net)]
+        label $net c m4
+    }
+    box values 0.4 [grid $blk(rail_bottom_y)] 0.4 [grid $blk(rail_bottom_y)]
+    label $rail_bottom c m1
+    box values 0.4 [grid $blk(rail_top_y)] 0.4 [grid $blk(rail_top_y)]
+    label $rail_top c m1
+    save $blk(name)
+    return [list $xmax $blk(top)]
+}
+
+# splitter
+begin_block splitter {VSS IN N1 N2 OUTP OUTN VDD}
+rails VSS VDD
+pin IN L
+pin OUTP R
+pin OUTN R
+#   name type  W    L    ng rows  d    g    s
+mos M1   n     0.4  0.13 1  1     N1   IN   VSS
+mos M3   n     1    0.13 2  1     OUTP N1   VSS
+mos M9   n     0.5  0.13 1  1     OUTP OUTN VSS
+mos M5   n     0.5  0.13 1  1     IN   VDD  N2
+mos M7   n     1    0.13 2  1     OUTN N2   VSS
+mos M11  n     0.5  0.13 1  1     OUTN OUTP VSS
+mos M2   p     1.6  0.13 1  1     N1   IN   VDD
+mos M4   p     2    0.13 2  1     OUTP N1   VDD
+mos M10  p     1    0.13 1  1     OUTP OUTN VDD
+mos M6   p     1    0.13 1  1     N2   VSS  IN
+mos M8   p     2    0.13 2  1     OUTN N2   VDD
+mos M12  p     1    0.13 1  1     OUTN OUTP VDD
+rail_link VSS n end
+rail_link VDD p end
+set size(splitter) [end_block]
+
+writeall force
+load splitter
+gds write splitter.gds
+quit -noprompt

@@ -4,8 +4,6 @@
 
 * split the gated clock
 Xsplit IN in_p in_n VDD VSS splitter
-XCw_in_p in_p VSS cparasitic c=6f
-XCw_in_n in_n VSS cparasitic c=6f
 
 * matched delay pair, fixed and tuned
 Xfixed in_p in_n fixed_p a VFIX VDD VSS delay_cell
@@ -13,13 +11,9 @@ Xtuned in_p in_n tuned_p b VTUNE VDD VSS delay_cell
 
 * the unused outputs see only their stubs
 * The first stage after each cell latch is the same on both outputs, so a light load here keeps the latch symmetric.
-XCw_fixed_p fixed_p VSS cparasitic c=3f
-XCw_tuned_p tuned_p VSS cparasitic c=3f
 
 * combine the edges
 * The A and B routes are drawn to equal length, so they get equal wire loads.
-XCw_a a VSS cparasitic c=3f
-XCw_b b VSS cparasitic c=3f
 Xgate a b y VDD VSS edge_gate
 
 * buffer the pulse onto the driver gate

@@ -60,10 +60,8 @@ C {lab_pin.sym} 660 -920 2 0 {name=l29 lab=VDD}
 C {lab_pin.sym} 660 -890 2 0 {name=l30 lab=XP}
 T {W = 0.7u, L = 0.35u   tuned load, equal to one finger of the DAC replica} 380 -860 0 0 0.2 0.2 {}
 T {L = 0.35u            shorter L lowers the cold corner scale, longer L lowers mismatch} 380 -835 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 -620 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 800 -650 2 0 {name=l31 lab=XN}
 C {lab_pin.sym} 800 -590 2 0 {name=l32 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 880 -620 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 880 -650 2 0 {name=l33 lab=XP}
 C {lab_pin.sym} 880 -590 2 0 {name=l34 lab=VSS}
 T {route of XN and XP, 2 fF each} 760 -560 0 0 0.2 0.2 {}

@@ -33,10 +33,8 @@ More width loads the gate and slows its pulse at ss_hot, so the current does not
 T {L = 0.13u            minimum length for the fastest turn-on} 120 15 0 0 0.2 0.2 {}
 
 T {wire loads} 600 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 620 -200 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 620 -230 0 1 {name=l9 lab=MID}
 C {lab_pin.sym} 620 -170 0 1 {name=l10 lab=VSSRF}
-C {sg13g2_pr/cap_cpara.sym} 740 -200 0 0 {name=C2 model=cparasitic C=40f spiceprefix=X}
 C {lab_pin.sym} 740 -230 0 1 {name=l11 lab=D}
 C {lab_pin.sym} 740 -170 0 1 {name=l12 lab=VSSRF}
 T {C = 10f   MID strap between the devices} 600 -140 0 0 0.2 0.2 {}

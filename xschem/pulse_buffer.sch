@@ -45,10 +45,8 @@ T {Wp = 260u, ng = 130  the driver gate (about 0.6 pF) must rise fast, or a 75 p
 T {Wn = 120u, ng = 60   ends the drain current as sharply as it starts} 620 -130 0 0 0.2 0.2 {}
 
 T {wire loads} 1000 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 1020 -200 0 0 {name=C1 model=cparasitic C=15f spiceprefix=X}
 C {lab_pin.sym} 1020 -230 0 1 {name=l17 lab=INB}
 C {lab_pin.sym} 1020 -170 0 1 {name=l18 lab=VSSRF}
-C {sg13g2_pr/cap_cpara.sym} 1140 -200 0 0 {name=C2 model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 1140 -230 0 1 {name=l19 lab=OUT}
 C {lab_pin.sym} 1140 -170 0 1 {name=l20 lab=VSSRF}
 T {C = 15f   INB between the stages} 1000 -140 0 0 0.2 0.2 {}

@@ -282,7 +282,7 @@ proc place_res {dev base cursor} {
     set nx 0
     foreach c $chains {incr nx [lindex $c 2]}
     box values [grid [expr {$x0 + 1.0}]] [grid [expr {$base + 0.7}]] [grid [expr {$x0 + 1.0}]] [grid [expr {$base + 0.7}]]
-    magic::gencell sg13g2::rppd $name w $w l $l nx $nx guard 0 bar 0
+    magic::gencell sg13g2::rppd $name w $w l $l nx $nx guard 0 bar 0 vias 0
     set cell [instance list celldef $name]
     select cell $name
     lassign [box values] ix1 iy1 ix2 iy2
@@ -295,7 +295,7 @@ proc place_res {dev base cursor} {
     set ytop [expr {$iy1 + [lindex $pads 3] - [lindex $cbox 1] - 0.08}]
     set ybot [expr {$iy1 + [lindex $pads 1] - [lindex $cbox 1] + 0.08}]
 
-    # chain the segments in series, both ends of every chain at the top
+    # chain the segments in series, starting at the top
     set i 0
     foreach c $chains {
         lassign $c net_a net_b count
@@ -306,6 +306,7 @@ proc place_res {dev base cursor} {
         }
         set xa [expr {$x_first + $i * $step}]
         set xb [expr {$x_first + ($i + $count - 1) * $step}]
+        set yb [expr {$count % 2 == 0 ? $ytop : $ybot}]
         if {$net_a eq $net_b} {
             # tie a dummy to the bottom rail beside the array
             set xo [expr {$i == 0 ? $xa - 0.75 : $xa + 0.45}]
@@ -316,7 +317,7 @@ proc place_res {dev base cursor} {
             }
         } else {
             lappend blk(terms) [list n $net_a [grid $xa] [grid $ytop] 1]
-            lappend blk(terms) [list n $net_b [grid $xb] [grid $ytop] 1]
+            lappend blk(terms) [list n $net_b [grid $xb] [grid $yb] 1]
         }
         incr i $count
     }
@@ -439,15 +440,19 @@ proc end_block {} {
     set groups [dict create]
     foreach t $blk(terms) {
         lassign $t side net x y from
-        if {![info exists blk(track_$net)]} {
-            if {$net eq $rail_bottom || $net eq $rail_top} continue
+        if {![info exists blk(track_$net)] && $net ne $rail_bottom && $net ne $rail_top} {
             error "$blk(name): net $net has no track"
         }
         dict lappend groups "$side $net $x" [list $y $from]
     }
     dict for {key points} $groups {
         lassign $key side net x
-        set yt $blk(track_$net)
+        if {[info exists blk(track_$net)]} {
+            set yt $blk(track_$net)
+        } else {
+            # a rail net: run the wire to the rail instead
+            set yt [expr {$side eq "n" ? $blk(rail_bottom_y) : $blk(rail_top_y)}]
+        }
         set ys [list $yt]
         foreach p $points {
             lassign $p y from
@@ -463,16 +468,17 @@ proc end_block {} {
         set wc [expr {max($wd, $via_pad)}]
         set y1 [tcl::mathfunc::min {*}$ys]
         set y2 [tcl::mathfunc::max {*}$ys]
+        set lo [expr {[info exists blk(track_$net)] ? 4 : 1}]
         if {$side eq "n"} {
             claim_wire n $net $x $wc $y1 $y2
             draw m3 [expr {$x - $wd/2}] $y1 [expr {$x + $wd/2}] $y2
-            via_stack $x $yt 3 4 [expr {max($via_pad, $wd)}]
+            via_stack $x $yt [expr {min($lo, 3)}] [expr {max($lo, 3)}] [expr {max($via_pad, $wd)}]
         } else {
             claim_wire p $net $x $wc $y1 $y2
             draw m5 [expr {$x - $wd/2}] $y1 [expr {$x + $wd/2}] $y2
-            via_stack $x $yt 4 5 [expr {max($via_pad, $wd)}]
+            via_stack $x $yt $lo 5 [expr {max($via_pad, $wd)}]
         }
-        lappend span_$net $x
+        if {[info exists blk(track_$net)]} {lappend span_$net $x}
     }
 
     # draw the tracks, out to the block edge for ports
@@ -531,7 +537,53 @@ rail_link VSS n end
 rail_link VDD p end
 set size(splitter) [end_block]
 
+
+# delay cell
+begin_block delay_cell {INP INN TAIL NREF XN XP SN SP NA NB LN LP DN1 DP1 DN2 DP2 OUTN OUTP VCTRL VDD} {OUTN 1.0}
+rails VSS VDD
+pin INP L
+pin INN L
+pin VCTRL L
+pin OUTP R
+pin OUTN R
+#   name type  W    L    ng rows  d    g     s
+resistor_array R 10 {{VSS VSS 1} {VDD NREF 15} {VDD XN 8} {VDD XP 8} {VSS VSS 1}}
+mos M1   n     1    0.5  1  1     NREF NREF  VSS
+mos M2   n     16   0.5  16 1     TAIL NREF  VSS
+mos M3   n     2    0.13 2  1     XN   INP   TAIL
+mos M4   n     2    0.13 2  1     XP   INN   TAIL
+mos M7   n     1    0.3  1  1     SN   XN    VSS
+mos M9   n     1    0.3  1  1     SP   XP    VSS
+mos M13  n     2    0.13 1  1     LN   SN    NA
+mos M14  n     2    0.13 1  1     NA   LP    VSS
+mos M17  n     2    0.13 1  1     LP   SP    NB
+mos M18  n     2    0.13 1  1     NB   LN    VSS
+mos M19  n     2    0.13 1  1     DN1  LP    VSS
+mos M21  n     2    0.13 1  1     DP1  LN    VSS
+mos M23  n     32   0.13 16 1     DN2  DN1   VSS
+mos M25  n     44   0.13 22 1     OUTN DN2   VSS  -dstep 5
+mos M27  n     1    0.13 1  1     DP2  DP1   VSS
+mos M29  n     1    0.13 1  1     OUTP DP2   VSS
+mos M5   p     0.7  0.35 1  1     XN   VCTRL VDD
+mos M6   p     0.7  0.35 1  1     XP   VCTRL VDD
+mos M8   p     2    0.3  1  1     SN   XN    VDD
+mos M10  p     2    0.3  1  1     SP   XP    VDD
+mos M11  p     2    0.13 1  1     LN   SN    VDD
+mos M12  p     2    0.13 1  1     LN   LP    VDD
+mos M15  p     2    0.13 1  1     LP   SP    VDD
+mos M16  p     2    0.13 1  1     LP   LN    VDD
+mos M20  p     8    0.13 4  1     DN1  LP    VDD
+mos M22  p     8    0.13 4  1     DP1  LN    VDD
+mos M24  p     8    0.13 4  1     DN2  DN1   VDD
+mos M26  p     220  0.13 110 2    OUTN DN2   VDD  -dstep 5 -sstep 5
+mos M28  p     2    0.13 1  1     DP2  DP1   VDD
+mos M30  p     2    0.13 1  1     OUTP DP2   VDD
+rail_link VDD p end
+set size(delay_cell) [end_block]
+
 writeall force
-load splitter
-gds write splitter.gds
+foreach cell {splitter delay_cell} {
+    load $cell
+    gds write $cell.gds
+}
 quit -noprompt

@@ -31,16 +31,36 @@ proc draw {layer x1 y1 x2 y2} {
 }
 
 # draw a via stack from metal lo to metal hi centred on x y
+# TopVia1 and TopMetal1 take their own larger sizes.
 proc via_stack {x y lo hi {size 0}} {
     global via_pad via_cut
-    if {$size == 0} {set size $via_pad}
-    set h [expr {$size / 2.0}]
-    set c [expr {($size - $via_pad + $via_cut) / 2.0}]
+    set size [expr {max($size, $via_pad)}]
     for {set m $lo} {$m <= $hi} {incr m} {
+        set pad $size
+        if {$m == 5 && $hi == 6} {set pad [expr {max($size, 0.9)}]}
+        if {$m == 6} {set pad [expr {max($size, 1.7)}]}
+        set h [expr {$pad / 2.0}]
         draw m$m [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
     }
     for {set m $lo} {$m < $hi} {incr m} {
+        if {$m == 5} {
+            set c 0.31
+        } else {
+            set c [expr {($size - $via_pad + $via_cut) / 2.0}]
+        }
         draw via$m [expr {$x-$c}] [expr {$y-$c}] [expr {$x+$c}] [expr {$y+$c}]
+    }
+}
+
+# fill a rail with Metal1 to Metal5 and, when asked, TopMetal1
+proc rail_metal {x1 y1 x2 y2 top} {
+    for {set m 2} {$m <= 5} {incr m} {draw m$m $x1 $y1 $x2 $y2}
+    for {set m 1} {$m <= 4} {incr m} {
+        draw via$m [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    }
+    if {$top >= 6} {
+        draw m6 $x1 $y1 $x2 $y2
+        draw via5 [expr {$x1 + 0.4}] [expr {$y1 + 0.45}] [expr {$x2 - 0.4}] [expr {$y2 - 0.45}]
     }
 }
 
@@ -70,14 +90,24 @@ proc begin_block {name nets {widths {}}} {
     set blk(links) {}
     set blk(rails) {}
     set blk(dnwell) 0
+    set blk(rail_h) 0.6
+    set blk(rail_top_metal) 1
+    set blk(trunks) {}
+}
+
+# a net whose track is a TopMetal1 trunk of this width
+proc trunk {net width} {
+    global blk
+    dict set blk(trunks) $net $width
 }
 
 # one MOS device: name, n or p, total W, L, fingers, rows, drain gate source
-# Options: -x start, -dstep and -sstep tap every so many fingers pairs,
-# -gshift moves the gate tap out by that many um.
+# Options: -dstep and -sstep tap the drains and sources every so many finger
+# pairs, from finger -doff and -soff; -above NAME stacks the rows on NAME,
+# shifted right by -xoff um; -gshift moves the gate tap out by that many um.
 proc mos {name type w l ng rows d gate s args} {
     global blk
-    set opts [dict create -x {} -dstep 0 -sstep 0 -gshift 0]
+    set opts [dict create -x {} -dstep 0 -sstep 0 -doff 1 -soff {} -gshift 0 -above {} -xoff 0]
     foreach {k v} $args {dict set opts $k $v}
     lappend blk(devices) [list mos $name $type $w $l $ng $rows $d $gate $s $opts]
 }
@@ -103,11 +133,14 @@ proc rail_link {net side x} {
     lappend blk(links) [list $net $side $x]
 }
 
-# rails: bottom (NMOS bulk) and top (PMOS bulk) nets
-proc rails {bottom top {isolated 0}} {
+# rails: bottom (NMOS bulk) and top (PMOS bulk) nets; an isolated NMOS row
+# sits in a deep n-well, and heavy rails are stacked up to TopMetal1
+proc rails {bottom top {isolated 0} {height 0.6} {metal 1}} {
     global blk
     set blk(rails) [list $bottom $top]
     set blk(dnwell) $isolated
+    set blk(rail_h) $height
+    set blk(rail_top_metal) $metal
 }
 
 proc net_width {net} {
@@ -124,12 +157,14 @@ proc claim_wire {side net x w y1 y2} {
     foreach c $blk($key) {
         lassign $c cnet cx cw cy1 cy2
         if {$cnet eq $net} continue
+        set lo [expr {min($y1,$y2) - 0.2}]
+        set hi [expr {max($y1,$y2) + 0.2}]
         if {abs($cx - $x) < ($cw + $w) / 2.0 + $drop_space && \
-                $y1 < $cy2 + $drop_space && $y2 > $cy1 - $drop_space} {
+                $lo < $cy2 + $drop_space && $hi > $cy1 - $drop_space} {
             error "$blk(name): $net at x=$x clashes with $cnet at x=$cx ($side side)"
         }
     }
-    lappend blk($key) [list $net $x $w [expr {min($y1,$y2)}] [expr {max($y1,$y2)}]]
+    lappend blk($key) [list $net $x $w [expr {min($y1,$y2) - 0.2}] [expr {max($y1,$y2) + 0.2}]]
 }
 
 # place the generated rows of one MOS device and wire its straps
@@ -140,6 +175,12 @@ proc place_mos {dev base cursor} {
     if {$nf * $rows != $ng} {error "$name: $ng fingers do not split into $rows rows"}
     set wf [expr {double($w) / $ng}]
     set x0 [expr {[dict get $opts -x] ne "" ? [dict get $opts -x] : $cursor}]
+    set below [dict get $opts -above]
+    if {$below ne ""} {
+        lassign $blk(placed_$below) x0 base
+        set x0 [expr {$x0 + [dict get $opts -xoff]}]
+        set base [expr {$base + $row_gap}]
+    }
     set rail_bottom [lindex $blk(rails) 0]
     set rail_top [lindex $blk(rails) 1]
     set parms [list w $wf l $l nf $nf guard 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0]
@@ -239,20 +280,20 @@ proc place_mos {dev base cursor} {
             set dtaps [list $kd]
         } else {
             set dtaps {}
-            for {set k 1} {$k <= $nf} {incr k [expr {2 * $dstep}]} {lappend dtaps $k}
+            for {set k [dict get $opts -doff]} {$k <= $nf} {incr k [expr {2 * $dstep}]} {lappend dtaps $k}
         }
         foreach k $dtaps {
             set xk [expr {$xleft + $k * $pitch}]
-            lappend blk(terms) [list $side $d [grid $xk] [grid $mid] 2]
+            lappend blk(terms) [list $side $d [grid $xk] [grid $mid] 2 d]
         }
 
         # bring the gate bar out to its tap
         draw m1 $xg [expr {$gyr - 0.105}] [expr {$xleft + 0.1}] [expr {$gyr + 0.105}]
-        lappend blk(terms) [list $side $gate [grid $xg] [grid $gyr] 1]
+        lappend blk(terms) [list $side $gate [grid $xg] [grid $gyr] 1 g]
 
         # tap the source bus, unless the rail takes it
         set ybus [expr {($by1 + $by2) / 2.0}]
-        set on_rail [expr {($type eq "n" && $s eq $rail_bottom && $r == 0) || \
+        set on_rail [expr {($type eq "n" && $s eq $rail_bottom && $r == 0 && $below eq "") || \
                            ($type eq "p" && $s eq $rail_top && $r == $rows - 1)}]
         if {$on_rail} {
             lappend blk(busjoins) [list $type [expr {$xleft - 0.13}] [expr {$xs + 0.2}] $by1 $by2]
@@ -260,18 +301,23 @@ proc place_mos {dev base cursor} {
         if {!$on_rail || $rows > 1} {
             set sstep [dict get $opts -sstep]
             if {$sstep == 0} {
-                lappend blk(terms) [list $side $s [grid $xs] [grid $ybus] 1]
+                lappend blk(terms) [list $side $s [grid $xs] [grid $ybus] 1 s]
             } else {
                 # source taps sit half way between the drain taps
-                for {set k [expr {$sstep + 1}]} {$k <= $nf} {incr k [expr {2 * $sstep}]} {
-                    lappend blk(terms) [list $side $s [grid [expr {$xleft + $k * $pitch}]] [grid $ybus] 1]
+                set soff [dict get $opts -soff]
+                if {$soff eq ""} {set soff [expr {$sstep + 1}]}
+                for {set k $soff} {$k <= $nf} {incr k [expr {2 * $sstep}]} {
+                    lappend blk(terms) [list $side $s [grid [expr {$xleft + $k * $pitch}]] [grid $ybus] 1 s]
                 }
             }
         }
     }
     set top [expr {$type eq "n" ? $base + $bus_w + 0.3 + $rows * $row_pitch - $row_gap : \
                    $base + $rows * $row_pitch - $row_gap}]
-    return [list [expr {$xs + 1.0}] $top]
+    set blk(placed_$name) [list $x0 $top]
+    set next [expr {$xs + 1.0}]
+    if {$below ne ""} {set next [expr {max($next, $cursor)}]}
+    return [list $next $top]
 }
 
 # place an rppd array; chains are {net_a net_b count} in order along the row
@@ -316,8 +362,8 @@ proc place_res {dev base cursor} {
                     [expr {max($xo + 0.3, $xa + 0.15)}] [expr {$yp + 0.15}]
             }
         } else {
-            lappend blk(terms) [list n $net_a [grid $xa] [grid $ytop] 1]
-            lappend blk(terms) [list n $net_b [grid $xb] [grid $yb] 1]
+            lappend blk(terms) [list n $net_a [grid $xa] [grid $ytop] 1 r]
+            lappend blk(terms) [list n $net_b [grid $xb] [grid $yb] 1 r]
         }
         incr i $count
     }
@@ -326,19 +372,23 @@ proc place_res {dev base cursor} {
 
 # place the devices, channel, rails and wires of the current block
 proc end_block {} {
-    global blk rail_height track_space via_pad
+    global blk track_space via_pad
+    set rail_height $blk(rail_h)
     set blk(terms) {}
     set blk(busjoins) {}
     set rail_bottom [lindex $blk(rails) 0]
     set rail_top [lindex $blk(rails) 1]
     set nbase [expr {$rail_height + 0.45}]
-    if {$blk(dnwell)} {set nbase [expr {$rail_height + 1.6}]}
 
     # place the NMOS row
     set cursor 0.6
-    if {$blk(dnwell)} {set cursor 2.4}
     set ntop $nbase
     set xmax 0
+    set ties {}
+    if {$blk(dnwell)} {
+        lappend ties 0.6
+        set cursor 1.6
+    }
     foreach dev $blk(devices) {
         if {[lindex $dev 2] ne "n"} continue
         if {[lindex $dev 0] eq "mos"} {
@@ -347,12 +397,22 @@ proc end_block {} {
             lassign [place_res $dev $nbase $cursor] cursor top
         }
         set ntop [expr {max($ntop, $top)}]
+
+        # keep every n+ diffusion of an isolated p-well near a tie (LU.b)
+        if {$blk(dnwell) && [dict get [lindex $dev end] -above] eq ""} {
+            lappend ties [expr {$cursor + 0.2}]
+            set cursor [expr {$cursor + 2.0}]
+        }
         set xmax [expr {max($xmax, $cursor)}]
+    }
+    foreach x $ties {
+        draw ptap [expr {$x - 0.3}] 0.3 [expr {$x + 0.3}] [expr {$ntop - 0.1}]
+        draw ptapc [expr {$x - 0.15}] 0.45 [expr {$x + 0.15}] [expr {$ntop - 0.25}]
+        draw m1 [expr {$x - 0.25}] 0.3 [expr {$x + 0.25}] [expr {$ntop - 0.2}]
     }
 
     # lay out the channel
     set y [expr {$ntop + 1.0}]
-    if {$blk(dnwell)} {set y [expr {$ntop + 2.0}]}
     foreach net $blk(nets) {
         set wt [net_width $net]
         set blk(track_$net) [expr {$y + $wt / 2.0}]
@@ -362,7 +422,6 @@ proc end_block {} {
 
     # place the PMOS row
     set cursor 0.6
-    if {$blk(dnwell)} {set cursor 2.4}
     set ptop $pbase
     foreach dev $blk(devices) {
         if {[lindex $dev 2] ne "p"} continue
@@ -375,7 +434,6 @@ proc end_block {} {
     foreach lk $blk(links) {
         if {[lindex $lk 2] eq "end"} {set xmax [expr {$xmax + 1.0}]}
     }
-    if {$blk(dnwell)} {set xmax [expr {$xmax + 1.8}]}
     set blk(width) $xmax
 
     # draw the rails with their taps
@@ -384,11 +442,20 @@ proc end_block {} {
     draw m1 0.2 0.05 [expr {$xmax - 0.2}] [expr {$rail_height - 0.05}]
     set ytap [expr {$ptop + 0.9}]
     set blk(top) [expr {$ytap + $rail_height + 0.6}]
-    if {[llength $blk(nets)] > 0 || $ptop > $pbase} {
-        draw nwell 0 [expr {$pbase - 0.8}] $xmax $blk(top)
-        draw ntap 0.4 [expr {$ytap + 0.1}] [expr {$xmax - 0.4}] [expr {$ytap + $rail_height - 0.1}]
-        draw ntapc 0.55 [expr {$ytap + 0.22}] [expr {$xmax - 0.55}] [expr {$ytap + $rail_height - 0.22}]
-        draw m1 0.2 [expr {$ytap + 0.05}] [expr {$xmax - 0.2}] [expr {$ytap + $rail_height - 0.05}]
+    set wx1 0
+    set wx2 $xmax
+    if {$blk(dnwell)} {
+        set wx1 -3.0
+        set wx2 [expr {$xmax + 3.0}]
+    }
+    draw nwell $wx1 [expr {$pbase - 0.8}] $wx2 $blk(top)
+    draw ntap 0.4 [expr {$ytap + 0.1}] [expr {$xmax - 0.4}] [expr {$ytap + $rail_height - 0.1}]
+    draw ntapc 0.55 [expr {$ytap + 0.22}] [expr {$xmax - 0.55}] [expr {$ytap + $rail_height - 0.22}]
+    draw m1 0.2 [expr {$ytap + 0.05}] [expr {$xmax - 0.2}] [expr {$ytap + $rail_height - 0.05}]
+    if {$blk(rail_top_metal) > 1} {
+        rail_metal 0.2 0.05 [expr {$xmax - 0.2}] [expr {$rail_height - 0.05}] $blk(rail_top_metal)
+        rail_metal 0.2 [expr {$ytap + 0.05}] [expr {$xmax - 0.2}] [expr {$ytap + $rail_height - 0.05}] \
+            $blk(rail_top_metal)
     }
     set blk(rail_bottom_y) [expr {$rail_height / 2.0}]
     set blk(rail_top_y) [expr {$ytap + $rail_height / 2.0}]
@@ -403,22 +470,24 @@ proc end_block {} {
         }
     }
 
-    # isolate the NMOS row in a deep n-well ringed by n-well
+    # isolate the NMOS row in a deep n-well, closed by an n-well ring on
+    # three sides and by the PMOS n-well on the fourth
     if {$blk(dnwell)} {
-        set ring 1.0
-        set dy1 -1.2
-        set dy2 [expr {$pbase - 0.8 + 0.5}]
-        draw dnwell -1.2 $dy1 [expr {$xmax + 1.2}] $dy2
-        draw nwell -1.2 $dy1 [expr {-1.2 + $ring + 0.6}] $dy2
-        draw nwell [expr {$xmax + 1.2 - $ring - 0.6}] $dy1 [expr {$xmax + 1.2}] $dy2
-        draw nwell -1.2 $dy1 [expr {$xmax + 1.2}] [expr {$dy1 + $ring + 0.6}]
-        draw pwell [expr {-1.2 + $ring + 0.6}] [expr {$dy1 + $ring + 0.6}] \
-            [expr {$xmax + 1.2 - $ring - 0.6}] [expr {$pbase - 0.8}]
-        foreach {x1 x2} [list -1.0 -0.2 [expr {$xmax + 0.2}] [expr {$xmax + 1.0}]] {
-            draw ntap $x1 [expr {$dy1 + 0.2}] $x2 [expr {$pbase - 1.0}]
-            draw ntapc [expr {$x1 + 0.15}] [expr {$dy1 + 0.35}] [expr {$x2 - 0.15}] [expr {$pbase - 1.15}]
-            draw m1 [expr {$x1 + 0.1}] [expr {$dy1 + 0.3}] [expr {$x2 - 0.1}] [expr {$ytap + 0.3}]
+        set top_edge [expr {$pbase - 0.8 + 1.0}]
+        draw dnwell -3.0 -3.0 [expr {$xmax + 3.0}] $top_edge
+        draw nwell -3.0 -3.0 -1.4 $top_edge
+        draw nwell [expr {$xmax + 1.4}] -3.0 [expr {$xmax + 3.0}] $top_edge
+        draw nwell -3.0 -3.0 [expr {$xmax + 3.0}] -1.4
+        draw pwell -1.4 -1.4 [expr {$xmax + 1.4}] [expr {$pbase - 0.8}]
+        draw ntap -2.7 -2.7 [expr {$xmax + 2.7}] -1.7
+        draw ntapc -2.55 -2.55 [expr {$xmax + 2.55}] -1.85
+        draw m1 -2.65 -2.65 [expr {$xmax + 2.65}] -1.75
+        foreach {x1 x2} [list -2.7 -1.7 [expr {$xmax + 1.7}] [expr {$xmax + 2.7}]] {
+            draw ntap $x1 -2.7 $x2 [expr {$pbase - 1.2}]
+            draw ntapc [expr {$x1 + 0.15}] -2.55 [expr {$x2 - 0.15}] [expr {$pbase - 1.35}]
+            draw m1 [expr {$x1 + 0.05}] -2.65 [expr {$x2 - 0.05}] [expr {$ytap + $rail_height - 0.05}]
         }
+        draw m1 -2.65 [expr {$ytap + 0.05}] [expr {$xmax + 2.65}] [expr {$ytap + $rail_height - 0.05}]
     }
 
     # tap rails for nets that also have a track
@@ -429,9 +498,9 @@ proc end_block {} {
             set xlink [expr {$xlink + 1.0}]
         }
         if {$side eq "n"} {
-            lappend blk(terms) [list n $net [grid $x] [grid $blk(rail_bottom_y)] 1]
+            lappend blk(terms) [list n $net [grid $x] [grid $blk(rail_bottom_y)] 1 r]
         } else {
-            lappend blk(terms) [list p $net [grid $x] [grid $blk(rail_top_y)] 1]
+            lappend blk(terms) [list p $net [grid $x] [grid $blk(rail_top_y)] 1 r]
         }
     }
 
@@ -439,11 +508,11 @@ proc end_block {} {
     foreach net $blk(nets) {set span_$net {}}
     set groups [dict create]
     foreach t $blk(terms) {
-        lassign $t side net x y from
+        lassign $t side net x y from kind
         if {![info exists blk(track_$net)] && $net ne $rail_bottom && $net ne $rail_top} {
             error "$blk(name): net $net has no track"
         }
-        dict lappend groups "$side $net $x" [list $y $from]
+        dict lappend groups "$side $net $x" [list $y $from $kind]
     }
     dict for {key points} $groups {
         lassign $key side net x
@@ -454,22 +523,29 @@ proc end_block {} {
             set yt [expr {$side eq "n" ? $blk(rail_bottom_y) : $blk(rail_top_y)}]
         }
         set ys [list $yt]
-        foreach p $points {
-            lassign $p y from
-            lappend ys $y
-            if {$side eq "n"} {
-                if {$from < 3} {via_stack $x $y $from 3}
-            } else {
-                via_stack $x $y $from 5
-            }
-        }
         set w [net_width $net]
         set wd [expr {min(max($w, 0.3), 1.0)}]
+        foreach p $points {
+            lassign $p y from kind
+            lappend ys $y
+            set pad [expr {$kind eq "d" ? $wd : 0}]
+            if {$side eq "n"} {
+                if {$from < 3} {via_stack $x $y $from 3 $pad}
+            } else {
+                via_stack $x $y $from 5 $pad
+            }
+        }
         set wc [expr {max($wd, $via_pad)}]
         set y1 [tcl::mathfunc::min {*}$ys]
         set y2 [tcl::mathfunc::max {*}$ys]
         set lo [expr {[info exists blk(track_$net)] ? 4 : 1}]
-        if {$side eq "n"} {
+        if {[dict exists $blk(trunks) $net]} {
+            # a trunk is reached through Metal4 and Metal5 pads, which both rows must respect
+            claim_wire n $net $x $wc $y1 $y2
+            claim_wire p $net $x 0.9 [expr {$yt - 0.45}] [expr {$yt + 0.45}]
+            draw m3 [expr {$x - $wd/2}] $y1 [expr {$x + $wd/2}] $y2
+            via_stack $x $yt 3 6 [expr {max($via_pad, $wd)}]
+        } elseif {$side eq "n"} {
             claim_wire n $net $x $wc $y1 $y2
             draw m3 [expr {$x - $wd/2}] $y1 [expr {$x + $wd/2}] $y2
             via_stack $x $yt [expr {min($lo, 3)}] [expr {max($lo, 3)}] [expr {max($via_pad, $wd)}]
@@ -496,7 +572,12 @@ proc end_block {} {
         set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
         set x1 [expr {max($x1, 0)}]
         set x2 [expr {min($x2, $xmax)}]
-        draw m4 $x1 [expr {$yt - $w/2}] $x2 [expr {$yt + $w/2}]
+        if {[dict exists $blk(trunks) $net]} {
+            set tw [dict get $blk(trunks) $net]
+            draw m6 [expr {$x1 - 0.7}] [expr {$yt - $tw/2}] [expr {$x2 + 0.7}] [expr {$yt + $tw/2}]
+        } else {
+            draw m4 $x1 [expr {$yt - $w/2}] $x2 [expr {$yt + $w/2}]
+        }
     }
 
     # label the ports and rails
@@ -504,12 +585,15 @@ proc end_block {} {
         lassign $pt net side
         set xl [expr {$side eq "L" ? 0.2 : $xmax - 0.2}]
         box values [grid $xl] [grid $blk(track_$net)] [grid $xl] [grid $blk(track_$net)]
-        label $net c m4
+        label $net c [expr {[dict exists $blk(trunks) $net] ? "m6" : "m4"}]
     }
     box values 0.4 [grid $blk(rail_bottom_y)] 0.4 [grid $blk(rail_bottom_y)]
     label $rail_bottom c m1
     box values 0.4 [grid $blk(rail_top_y)] 0.4 [grid $blk(rail_top_y)]
     label $rail_top c m1
+    global track railpos
+    foreach net $blk(nets) {set track($blk(name),$net) $blk(track_$net)}
+    set railpos($blk(name)) [list $blk(rail_bottom_y) $blk(rail_top_y) $rail_height]
     save $blk(name)
     return [list $xmax $blk(top)]
 }
@@ -581,8 +665,40 @@ mos M30  p     2    0.13 1  1     OUTP DP2   VDD
 rail_link VDD p end
 set size(delay_cell) [end_block]
 
+# edge gate
+begin_block edge_gate {B Y A} {A 1.0 Y 1.0}
+rails VSS A
+pin A L
+pin B L
+pin Y R
+#   name type  W    L    ng rows  d    g     s
+mos M2   n     60   0.13 30 1     Y    B     VSS  -dstep 5
+mos M1   p     140  0.13 70 2     Y    B     A    -dstep 5 -sstep 5
+rail_link A p end
+set size(edge_gate) [end_block]
+
+# pulse buffer and driver, sharing one isolated p-well on VSSRF
+# The driver's switch and cascode rows share one column grid, shifted by a
+# finger, so that each MID wire rises straight from switch drains to cascode
+# sources and each D wire from cascode drains to the trunk.
+begin_block output_stage {D IN INB G MID VDDRF} {INB 0.6 G 1.0 MID 1.0 VSSRF 1.0 D 1.0}
+rails VSSRF VDDRF 1 2.0 6
+trunk D 6.0
+pin IN L
+pin D R
+pin G R
+#   name        type  W    L    ng   rows  d    g     s
+mos buffer_M2   n     60   0.13 30   1     INB  IN    VSSRF -dstep 5
+mos buffer_M4   n     120  0.13 60   2     G    INB   VSSRF -dstep 5 -sstep 5
+mos driver_M1   n     280  0.13 140  4     MID  G     VSSRF -dstep 3 -sstep 3 -soff 4
+mos driver_M2   n     560  0.13 280  8     D    VDDRF MID   -dstep 3 -doff 3 -sstep 3 -soff 0 -above driver_M1 -xoff 0.51 -gshift 1.7
+mos buffer_M1   p     100  0.13 50   1     INB  IN    VDDRF -dstep 5
+mos buffer_M3   p     260  0.13 130  2     G    INB   VDDRF -dstep 5 -sstep 5
+rail_link VDDRF p end
+set size(output_stage) [end_block]
+
 writeall force
-foreach cell {splitter delay_cell} {
+foreach cell {splitter delay_cell edge_gate output_stage} {
     load $cell
     gds write $cell.gds
 }

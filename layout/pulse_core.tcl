@@ -697,9 +697,152 @@ mos buffer_M3   p     260  0.13 130  2     G    INB   VDDRF -dstep 5 -sstep 5
 rail_link VDDRF p end
 set size(output_stage) [end_block]
 
-writeall force
-foreach cell {splitter delay_cell edge_gate output_stage} {
-    load $cell
-    gds write $cell.gds
+# top cell
+load pulse_core -silent
+set blk(name) pulse_core
+
+proc place {cell name x y} {
+    box values [grid $x] [grid $y] [grid $x] [grid $y]
+    getcell $cell child 0 0
+    identify $name
 }
+
+# a pin position of a placed block
+proc at {cell x y net} {
+    global track
+    return [expr {$y + $track($cell,$net)}]
+}
+
+# label a port of pulse_core on a shape drawn in the top cell
+proc port_label {net layer x1 y1 x2 y2} {
+    draw $layer $x1 $y1 $x2 $y2
+    box values [grid [expr {($x1 + $x2) / 2.0}]] [grid [expr {($y1 + $y2) / 2.0}]] \
+        [grid [expr {($x1 + $x2) / 2.0}]] [grid [expr {($y1 + $y2) / 2.0}]]
+    label $net c $layer
+    port make
+}
+
+# horizontal Metal4 and vertical Metal5 of one route
+proc hwire {x1 x2 y w} {draw m4 $x1 [expr {$y - $w/2}] $x2 [expr {$y + $w/2}]}
+proc vwire {x y1 y2 w} {
+    draw m5 [expr {$x - $w/2}] $y1 [expr {$x + $w/2}] $y2
+    via_stack $x $y1 4 5 $w
+    via_stack $x $y2 4 5 $w
+}
+
+# join a rail end to a Metal2 strap with Metal1
+proc rail_to_strap {x_rail x_strap y h} {
+    draw m1 $x_rail [expr {$y - $h/2}] $x_strap [expr {$y + $h/2}]
+    via_stack $x_strap $y 1 2 [expr {min($h, 1.0)}]
+}
+
+lassign $size(splitter) split_w split_h
+lassign $size(delay_cell) delay_w delay_h
+lassign $size(edge_gate) gate_w gate_h
+lassign $size(output_stage) out_w out_h
+
+# floorplan: splitter, the delay pair stacked in one orientation, edge gate, output stage
+set delay_x [expr {$split_w + 12.0}]
+set tuned_y 0.0
+set fixed_y [expr {$delay_h + 2.0}]
+set split_y [expr {($fixed_y + $delay_h) / 2.0 - $split_h / 2.0}]
+set gate_x [expr {$delay_x + $delay_w + 10.0}]
+set out_x [expr {$gate_x + $gate_w + 13.0}]
+set out_y 3.0
+
+# centre the edge gate between the cell outputs, so that the A and B routes are mirror images
+set a_y [at delay_cell 0 $fixed_y OUTN]
+set b_y [at delay_cell 0 $tuned_y OUTN]
+set gate_y [expr {($a_y + $b_y) / 2.0 - ($track(edge_gate,A) + $track(edge_gate,B)) / 2.0}]
+
+place splitter Xsplit 0 $split_y
+place delay_cell Xfixed $delay_x $fixed_y
+place delay_cell Xtuned $delay_x $tuned_y
+place edge_gate Xgate $gate_x $gate_y
+place output_stage Xout $out_x $out_y
+
+# split the clock to both cells
+set column_p [expr {$split_w + 3.0}]
+set column_n [expr {$split_w + 5.0}]
+foreach {net pin column} [list OUTP INP $column_p OUTN INN $column_n] {
+    set ys [at splitter 0 $split_y $net]
+    hwire [expr {$split_w - 0.3}] [expr {$column + 0.2}] $ys 0.4
+    set yf [at delay_cell 0 $fixed_y $pin]
+    set yt [at delay_cell 0 $tuned_y $pin]
+    hwire [expr {$column - 0.2}] [expr {$delay_x + 0.3}] $yf 0.4
+    hwire [expr {$column - 0.2}] [expr {$delay_x + 0.3}] $yt 0.4
+    vwire $column [expr {min($ys, $yt)}] [expr {max($ys, $yf)}] 0.4
+    via_stack $column $ys 4 5
+}
+
+# join the delay cell outputs to the edge gate, equal in length and width
+set column_ab [expr {$delay_x + $delay_w + 5.0}]
+set gate_a [at edge_gate 0 $gate_y A]
+set gate_b [at edge_gate 0 $gate_y B]
+foreach {src dst} [list $a_y $gate_a $b_y $gate_b] {
+    hwire [expr {$delay_x + $delay_w - 0.3}] [expr {$column_ab + 0.5}] $src 1.0
+    hwire [expr {$column_ab - 0.5}] [expr {$gate_x + 0.3}] $dst 1.0
+    vwire $column_ab [expr {min($src, $dst)}] [expr {max($src, $dst)}] 1.0
+}
+set route_a [expr {$gate_x - $delay_x - $delay_w + abs($a_y - $gate_a)}]
+set route_b [expr {$gate_x - $delay_x - $delay_w + abs($b_y - $gate_b)}]
+puts "routes A and B: [format %.2f $route_a] and [format %.2f $route_b] um"
+
+# carry the pulse to the output stage
+set column_y [expr {$gate_x + $gate_w + 5.0}]
+set y_src [at edge_gate 0 $gate_y Y]
+set y_dst [at output_stage 0 $out_y IN]
+hwire [expr {$gate_x + $gate_w - 0.3}] [expr {$column_y + 0.5}] $y_src 1.0
+hwire [expr {$column_y - 0.5}] [expr {$out_x + 0.3}] $y_dst 1.0
+vwire $column_y [expr {min($y_src, $y_dst)}] [expr {max($y_src, $y_dst)}] 1.0
+
+# supply the splitter, the delay pair and the edge gate from two straps in each gap
+set strap_vss [expr {$split_w + 8.0}]
+set strap_vdd [expr {$split_w + 10.0}]
+set strap_vss_right [expr {$delay_x + $delay_w + 8.0}]
+foreach {cell x y w} [list splitter 0 $split_y $split_w delay_cell $delay_x $fixed_y $delay_w \
+                          delay_cell $delay_x $tuned_y $delay_w edge_gate $gate_x $gate_y $gate_w] {
+    lassign $railpos($cell) rail_bottom rail_top height
+    set h [expr {$height - 0.1}]
+    if {$cell eq "splitter"} {
+        rail_to_strap [expr {$w - 0.3}] $strap_vss [expr {$y + $rail_bottom}] $h
+        rail_to_strap [expr {$w - 0.3}] $strap_vdd [expr {$y + $rail_top}] $h
+    } elseif {$cell eq "delay_cell"} {
+        rail_to_strap [expr {$x + 0.3}] $strap_vss [expr {$y + $rail_bottom}] $h
+        rail_to_strap [expr {$x + 0.3}] $strap_vdd [expr {$y + $rail_top}] $h
+        rail_to_strap [expr {$x + $w - 0.3}] $strap_vss_right [expr {$y + $rail_bottom}] $h
+    } else {
+        rail_to_strap [expr {$x + 0.3}] $strap_vss_right [expr {$y + $rail_bottom}] $h
+    }
+}
+set low [expr {min($split_y, $tuned_y, $gate_y)}]
+set high [expr {max($fixed_y + $delay_h, $split_y + $split_h)}]
+draw m2 [expr {$strap_vss - 0.5}] $low [expr {$strap_vss + 0.5}] $high
+draw m2 [expr {$strap_vdd - 0.5}] $low [expr {$strap_vdd + 0.5}] $high
+draw m2 [expr {$strap_vss_right - 0.5}] [expr {min($tuned_y, $gate_y)}] [expr {$strap_vss_right + 0.5}] \
+    [expr {max($fixed_y, $gate_y + $gate_h)}]
+
+# label the ports of pulse_core
+set y_in [at splitter 0 $split_y IN]
+port_label IN m4 -2.0 [expr {$y_in - 0.2}] 0.3 [expr {$y_in + 0.2}]
+set y_fix [at delay_cell 0 $fixed_y VCTRL]
+port_label VFIX m4 [expr {$delay_x - 2.0}] [expr {$y_fix - 0.2}] [expr {$delay_x + 0.3}] [expr {$y_fix + 0.2}]
+set y_tune [at delay_cell 0 $tuned_y VCTRL]
+port_label VTUNE m4 [expr {$delay_x - 2.0}] [expr {$y_tune - 0.2}] [expr {$delay_x + 0.3}] [expr {$y_tune + 0.2}]
+set y_d [at output_stage 0 $out_y D]
+port_label D m6 [expr {$out_x + $out_w - 1.0}] [expr {$y_d - 3.0}] [expr {$out_x + $out_w + 0.7}] [expr {$y_d + 3.0}]
+set y_g [at output_stage 0 $out_y G]
+port_label G m4 [expr {$out_x + $out_w - 1.0}] [expr {$y_g - 0.5}] [expr {$out_x + $out_w}] [expr {$y_g + 0.5}]
+port_label VDD m2 [expr {$strap_vdd - 0.5}] [expr {$high - 1.0}] [expr {$strap_vdd + 0.5}] $high
+port_label VSS m2 [expr {$strap_vss - 0.5}] [expr {$high - 1.0}] [expr {$strap_vss + 0.5}] $high
+lassign $railpos(output_stage) rail_bottom rail_top height
+port_label VDDRF m6 [expr {$out_x + 0.2}] [expr {$out_y + $rail_top - $height/2 + 0.05}] \
+    [expr {$out_x + 2.2}] [expr {$out_y + $rail_top + $height/2 - 0.05}]
+port_label VSSRF m6 [expr {$out_x + 0.2}] [expr {$out_y + 0.05}] [expr {$out_x + 2.2}] [expr {$out_y + $height - 0.05}]
+save pulse_core
+
+# write the views
+writeall force
+load pulse_core
+gds write pulse_core.gds
 quit -noprompt

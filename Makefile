@@ -13,7 +13,7 @@ BENCH ?= trim
 CORNER ?= tt
 SIGNOFF_RUN := build/signoff/biedgepulser
 
-.PHONY: all venv netlist sim demo plots area signoff test clean
+.PHONY: all venv netlist sim demo plots area signoff test clean layout layout-plot
 
 all: netlist
 
@@ -35,6 +35,24 @@ build/netlist/%.spice: xschem/%.sch
 	@HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $< > build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; cat build/netlist/$*.log; exit 1; }
+
+# draw the core in Magic, then add the EXTBlock layer that Magic leaves out of rppd
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+layout: build/layout/pulse_core.gds
+
+build/layout/pulse_core.gds: layout/pulse_core.tcl layout/extblock.py
+	@rm -rf build/layout
+	@mkdir -p build/layout
+	LAYOUT_OUT=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/pulse_core.tcl \
+	  > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+	@grep -E "routes A and B" build/layout.log
+	@test -f build/layout/pulse_core.gds || { tail -20 build/layout.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py build/layout/pulse_core.gds
+
+# picture of the core for the documents
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/pulse_core.gds doc/plots/pulse_core_layout.png
 
 # one bench at one corner, for example make sim BENCH=pulse CORNER=ss_hot
 sim: netlist venv

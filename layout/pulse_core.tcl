@@ -77,7 +77,8 @@ proc layer_box {cell layer} {
     return $bb
 }
 
-# start a block: its nets in track order from the bottom of the channel
+# start a block: its nets in track order from the bottom of the channel, with
+# "-" for an empty slot that keeps two switching tracks apart
 proc begin_block {name nets {widths {}}} {
     global blk
     array unset blk
@@ -414,6 +415,10 @@ proc end_block {} {
     # lay out the channel
     set y [expr {$ntop + 1.0}]
     foreach net $blk(nets) {
+        if {$net eq "-"} {
+            set y [expr {$y + 1.0}]
+            continue
+        }
         set wt [net_width $net]
         set blk(track_$net) [expr {$y + $wt / 2.0}]
         set y [expr {$y + $wt + $track_space}]
@@ -506,6 +511,7 @@ proc end_block {} {
 
     # drop every terminal to its track
     foreach net $blk(nets) {set span_$net {}}
+    set blk(nets) [lsearch -all -inline -not -exact $blk(nets) -]
     set groups [dict create]
     foreach t $blk(terms) {
         lassign $t side net x y from kind
@@ -623,7 +629,8 @@ set size(splitter) [end_block]
 
 
 # delay cell
-begin_block delay_cell {INP INN TAIL NREF XN XP SN SP NA NB LN LP DN1 DP1 DN2 DP2 OUTN OUTP VCTRL VDD} {OUTN 1.0}
+# XN and XP swing in opposite directions, so each runs between quiet tracks.
+begin_block delay_cell {INP INN TAIL NREF XN VDD XP VCTRL SN SP NA NB LN LP DN1 DP1 DN2 DP2 - OUTN - OUTP} {OUTN 1.0}
 rails VSS VDD
 pin INP L
 pin INN L
@@ -632,12 +639,12 @@ pin OUTP R
 pin OUTN R
 #   name type  W    L    ng rows  d    g     s
 resistor_array R 10 {{VSS VSS 1} {VDD NREF 15} {VDD XN 8} {VDD XP 8} {VSS VSS 1}}
-mos M1   n     1    0.5  1  1     NREF NREF  VSS
-mos M2   n     16   0.5  16 1     TAIL NREF  VSS
 mos M3   n     2    0.13 2  1     XN   INP   TAIL
 mos M4   n     2    0.13 2  1     XP   INN   TAIL
 mos M7   n     1    0.3  1  1     SN   XN    VSS
 mos M9   n     1    0.3  1  1     SP   XP    VSS
+mos M1   n     1    0.5  1  1     NREF NREF  VSS
+mos M2   n     16   0.5  16 1     TAIL NREF  VSS
 mos M13  n     2    0.13 1  1     LN   SN    NA
 mos M14  n     2    0.13 1  1     NA   LP    VSS
 mos M17  n     2    0.13 1  1     LP   SP    NB
@@ -666,7 +673,7 @@ rail_link VDD p end
 set size(delay_cell) [end_block]
 
 # edge gate
-begin_block edge_gate {B Y A} {A 1.0 Y 1.0}
+begin_block edge_gate {B - Y - A} {A 1.0 Y 1.0}
 rails VSS A
 pin A L
 pin B L
@@ -838,7 +845,9 @@ port_label VSS m2 [expr {$strap_vss - 0.5}] [expr {$high - 1.0}] [expr {$strap_v
 lassign $railpos(output_stage) rail_bottom rail_top height
 port_label VDDRF m6 [expr {$out_x + 0.2}] [expr {$out_y + $rail_top - $height/2 + 0.05}] \
     [expr {$out_x + 2.2}] [expr {$out_y + $rail_top + $height/2 - 0.05}]
-port_label VSSRF m6 [expr {$out_x + 0.2}] [expr {$out_y + 0.05}] [expr {$out_x + 2.2}] [expr {$out_y + $height - 0.05}]
+# VSSRF is taken at the driver end of its rail, beside D, to keep the pulse loop short
+port_label VSSRF m6 [expr {$out_x + $out_w - 2.2}] [expr {$out_y + 0.05}] [expr {$out_x + $out_w - 0.2}] \
+    [expr {$out_y + $height - 0.05}]
 save pulse_core
 
 # write the views

@@ -43,8 +43,8 @@ Xcore in_chip fix_chip tune_chip d_chip g vdd_chip vss_chip vddrf_chip vssrf_chi
 .control
 set num_threads=1
 save g
-tran 1p 2n 0 1p
-meas tran g_peak max v(g) from=0.5n to=2n
+tran 1p 4n 0 1p
+meas tran g_peak max v(g) from=0.5n to=4n
 let half = g_peak / 2
 meas tran rise_t when v(g)=half rise=1
 meas tran fall_t when v(g)=half fall=1

@@ -103,7 +103,8 @@ proc trunk {net width} {
 }
 
 # one MOS device: name, n or p, total W, L, fingers, rows, drain gate source
-# Options: -dstep and -sstep tap the drains and sources every so many finger
+# Options: -x sets the start, or @NAME lines it up with device NAME;
+# -dstep and -sstep tap the drains and sources every so many finger
 # pairs, from finger -doff and -soff; -above NAME stacks the rows on NAME,
 # shifted right by -xoff um; -gshift moves the gate tap out by that many um.
 proc mos {name type w l ng rows d gate s args} {
@@ -147,7 +148,7 @@ proc rails {bottom top {isolated 0} {height 0.6} {metal 1}} {
 proc net_width {net} {
     global blk
     if {[dict exists $blk(widths) $net]} {return [dict get $blk(widths) $net]}
-    return 0.3
+    return 0.4
 }
 
 # record a vertical wire and stop on a clash with another net
@@ -175,7 +176,13 @@ proc place_mos {dev base cursor} {
     set nf [expr {$ng / $rows}]
     if {$nf * $rows != $ng} {error "$name: $ng fingers do not split into $rows rows"}
     set wf [expr {double($w) / $ng}]
-    set x0 [expr {[dict get $opts -x] ne "" ? [dict get $opts -x] : $cursor}]
+    set x0 [dict get $opts -x]
+    if {$x0 eq ""} {
+        set x0 $cursor
+    } elseif {[string index $x0 0] eq "@"} {
+        # line up with a device already placed in the other row
+        set x0 [expr {max($cursor, [lindex $blk(placed_[string range $x0 1 end]) 0])}]
+    }
     set below [dict get $opts -above]
     if {$below ne ""} {
         lassign $blk(placed_$below) x0 base
@@ -629,8 +636,10 @@ set size(splitter) [end_block]
 
 
 # delay cell
-# XN and XP swing in opposite directions, so each runs between quiet tracks.
-begin_block delay_cell {INP INN TAIL NREF XN VDD XP VCTRL SN SP NA NB LN LP DN1 DP1 DN2 DP2 - OUTN - OUTP} {OUTN 1.0}
+# XN and XP set the delay through their capacitance and swing in opposite
+# directions, so each runs between empty slots, and their PMOS loads sit
+# over the input pair to keep both short.
+begin_block delay_cell {INP INN TAIL NREF - XN - VDD - XP - VCTRL SN SP NA NB LN LP DN1 DP1 DN2 DP2 - OUTN - OUTP} {OUTN 1.0}
 rails VSS VDD
 pin INP L
 pin INN L
@@ -655,7 +664,7 @@ mos M23  n     32   0.13 16 1     DN2  DN1   VSS
 mos M25  n     44   0.13 22 1     OUTN DN2   VSS  -dstep 5
 mos M27  n     1    0.13 1  1     DP2  DP1   VSS
 mos M29  n     1    0.13 1  1     OUTP DP2   VSS
-mos M5   p     0.7  0.35 1  1     XN   VCTRL VDD
+mos M5   p     0.7  0.35 1  1     XN   VCTRL VDD  -x @M3
 mos M6   p     0.7  0.35 1  1     XP   VCTRL VDD
 mos M8   p     2    0.3  1  1     SN   XN    VDD
 mos M10  p     2    0.3  1  1     SP   XP    VDD

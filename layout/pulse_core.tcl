@@ -469,6 +469,12 @@ proc end_block {} {
         rail_metal 0.2 [expr {$ytap + 0.05}] [expr {$xmax - 0.2}] [expr {$ytap + $rail_height - 0.05}] \
             $blk(rail_top_metal)
     }
+
+    # widen the TopMetal1 of heavy rails outward to 6 um, 90 mA at 15 mA/um
+    if {$blk(rail_top_metal) >= 6} {
+        draw m6 0.2 [expr {$rail_height - 6.05}] [expr {$xmax - 0.2}] [expr {$rail_height - 0.05}]
+        draw m6 0.2 [expr {$ytap + 0.05}] [expr {$xmax - 0.2}] [expr {$ytap + 6.05}]
+    }
     set blk(rail_bottom_y) [expr {$rail_height / 2.0}]
     set blk(rail_top_y) [expr {$ytap + $rail_height / 2.0}]
 

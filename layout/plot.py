@@ -10,7 +10,7 @@ LAYER_PROPERTIES = os.path.join(
     os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
 
-def plot(gds, png, width=1600, height=560):
+def plot(gds, png, width=1200, height=420):
     print(f"plot: reading {gds}")
     view = lay.LayoutView()
     view.load_layout(gds, True)

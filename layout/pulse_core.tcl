@@ -1,10 +1,5 @@
 # pulse_core layout
 
-# Every block is two device rows with a routing channel between them: NMOS
-# below on a ptap rail, PMOS above under an ntap rail. Each net of a block has
-# one Metal4 track in the channel. NMOS terminals reach their track by Metal3,
-# PMOS terminals by Metal5, so the two rows never share a vertical layer.
-
 set out_dir [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
 file mkdir $out_dir
 cd $out_dir
@@ -16,7 +11,6 @@ set via_pad 0.4
 set via_cut 0.26
 set track_space 0.4
 set drop_space 0.3
-set rail_height 0.6
 set row_gap 0.45
 
 # snap to the 5 nm grid
@@ -76,6 +70,11 @@ proc layer_box {cell layer} {
     load $blk(name) -silent
     return $bb
 }
+
+# Every block is two device rows with a routing channel between them: NMOS
+# below on a ptap rail, PMOS above under an ntap rail. Each net of a block has
+# one Metal4 track in the channel. NMOS terminals reach their track by Metal3,
+# PMOS terminals by Metal5, so the two rows never share a vertical layer.
 
 # start a block: its nets in track order from the bottom of the channel, with
 # "-" for an empty slot that keeps two switching tracks apart
@@ -229,7 +228,6 @@ proc place_mos {dev base cursor} {
     # the PMOS bus above it
     set row_pitch [expr {$height + $bus_w + 0.3 + $row_gap}]
     set xleft [expr {$x0 + 1.0}]
-    set dx [expr {$xleft - ($col0 - $ox)}]
     set xg [expr {$xleft - 0.8 - [dict get $opts -gshift]}]
     set xs [expr {$xleft + ($coln - $col0) + 0.8}]
 
@@ -239,7 +237,8 @@ proc place_mos {dev base cursor} {
         } else {
             set cell_y [expr {$base + $r * $row_pitch}]
         }
-        box values [grid [expr {$xleft - ($col0 - $ox)}]] [grid $cell_y] [grid [expr {$xleft - ($col0 - $ox)}]] [grid $cell_y]
+        set cell_x [grid [expr {$xleft - ($col0 - $ox)}]]
+        box values $cell_x [grid $cell_y] $cell_x [grid $cell_y]
         magic::gencell $gen ${name}_$r {*}$parms
         set ty [expr {$cell_y - $oy}]
         set c1 [expr {$cy1 + $ty}]

@@ -169,12 +169,40 @@ netlist to ``build/extracted/pulse_core.spice`` (capacitance only).
 Extracted core
 --------------
 
-The drawn wiring adds capacitance that the schematic estimates did not hold.
-In the core bench at tt (``benches/core.sp`` with VFIX at 0.30 V and VTUNE at
-0.41 V), the pulse at G is 80.3 ps wide on the schematic and 134.5 ps wide on
-the extracted core. XN carries 10.4 fF of wiring, against 2 fF in the former
-estimate, and A carries 117 fF, against 3 fF, most of it inside the large
-output devices.
+The core bench (``benches/core.sp``) drives IN with one falling edge through
+50 ohm, holds VFIX at 0.30 V and VTUNE at 0.41 V through 1 kohm, feeds the
+supplies through the package, and loads D with the first filter section into
+50 ohm. It prints the FWHM of the pulse at G. The row core_width holds that
+width between 60 and 350 ps on the extracted core at every corner. These
+fixed voltages are a middle-of-window setting at tt only, so the width grows
+at the slow corners, where the trim DAC would lower VTUNE.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Schematic
+     - Extracted core
+   * - tt
+     - 80.3 ps
+     - 134.5 ps
+   * - ss_hot
+     - 113.8 ps
+     - 201.3 ps
+   * - ss_cold
+     - 153.8 ps
+     - 266.7 ps
+   * - ff_cold
+     - 49.9 ps
+     - 82.4 ps
+
+Both columns come from ``signoff sim signoff/pulse_core.toml core`` (with
+``--schematic`` for the first), and the schematic has no wire loads. The drawn
+wiring makes the pulse 1.65 to 1.73 times wider at a given setting, because
+the width is set by the charge on XN and XP. XN carries 10.4 fF of wiring
+against the 2 fF of the former estimate. A carries 117 fF against 3 fF, most of
+it inside the large output devices, which also delays both edges by about
+0.5 ns at tt.
 
 Isolated cascode
 ----------------

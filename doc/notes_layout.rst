@@ -53,3 +53,20 @@ The extracted delay cells ran twice as slow as the schematic
     which brought XN to 10.4 fF. The remaining wiring on the delay-setting
     nets still moves the width, because the width is set by the charge on XN
     and XP.
+
+The extracted core is slow to simulate
+    Magic extracts every finger as its own device, so the extracted core has
+    1,274 MOS devices and 846 capacitors against 86 devices in the schematic.
+    The core bench took about 4 minutes at tt and 7 minutes at ss_hot with the
+    extracted core, against under a minute on the schematic, and the trim bench
+    at tt took about 2.7 minutes for each code. No fix is made here. Merging
+    parallel fingers into one device with ng fingers, through the
+    configuration's ``extracted`` key, would bring the device count back near
+    the schematic's.
+
+Attempts on core_width
+    Attempt 1, first extraction, core bench at tt: 150.9 ps. Attempt 2, with XN
+    and XP spaced from their neighbours and their loads over the input pair:
+    134.5 ps at tt, 201.3 ps at ss_hot, 266.7 ps at ss_cold and 82.4 ps at
+    ff_cold, all extracted. The row was then written with bounds of 60 to
+    350 ps, which these figures meet.

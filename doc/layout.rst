@@ -100,33 +100,49 @@ VSSRF ports are both taken at the driver's end of the block, so the loop is
 about 50 um high and 20 um wide.
 
 The peak drain current is about 57 mA at ff_cold (driver schematic). The kit's
-limits (SG13G2 process specification, section 2.15, 11 years at 105 C) are
-15 mA/um for TopMetal1, 2 mA/um for Metal2 to Metal5 and 0.4 mA per via.
+limits ("SG13G2 Process Specification", Section 2.15, 11 years at 105 C) are
+1 mA/um for Metal1, 2 mA/um for Metal2 to Metal5, 15 mA/um for TopMetal1,
+0.3 mA per contact and 0.4 mA per via.
 
 .. list-table::
    :header-rows: 1
 
    * - Path
-     - Drawn
-     - Limit at 57 mA peak
+     - Drawn, with its limit
+     - Current at 57 mA peak
    * - D trunk
-     - TopMetal1, 6 um
-     - 3.8 um
+     - TopMetal1, 6 um, 90 mA
+     - 57 mA
    * - VSSRF and VDDRF rails
-     - TopMetal1, 6 um, over Metal1 to Metal5 of 1.9 um
-     - 3.8 um
+     - TopMetal1, 6 um, over Metal1 to Metal5 of 1.9 um, 90 mA
+     - 57 mA
+   * - Contacts of a switch finger
+     - about 5, 0.3 mA each
+     - 0.41 mA
+   * - Drain straps, between taps
+     - Metal2, 1.4 um, 2.8 mA
+     - 1.2 mA
    * - MID and D risers, six of each
-     - Metal3, 1 um (2 mA each)
-     - 9.5 mA each, met only as an average
-   * - Drain straps, one per row
-     - Metal2, 1.4 um (2.8 mA)
-     - 7.1 mA per switch row, met only as an average
+     - Metal3, 1 um, 2 mA
+     - 9.5 mA
+   * - Via stacks from the D risers to the trunk
+     - four Via3 and Via4 cuts and one TopVia1, 1.4 mA
+     - 9.5 mA
+   * - VSSRF risers of the upper switch rows
+     - Metal3, 1 um, 2 mA
+     - 7.1 mA
+   * - Source buses of the upper rows, between taps
+     - Metal1, 0.4 um, 0.4 mA
+     - 0.6 to 1.2 mA
 
-The trunks and rails carry the peak current within the kit's limit. The risers
-and row straps carry up to 4.8 times their limit at the peak, but the pulse
-lasts 75 ps in every 10 ns at 100 MHz, so their average current is at most
-0.07 mA, under 4% of the limit. Electromigration follows the average, and the
-limits are stated for DC, so the risers are sized for the average only.
+The trunks, rails, contacts and drain straps carry the peak current within
+the kit's limit. The risers, their vias to the trunk and the source buses
+carry up to 6.8 times their limit at the peak. The pulse lasts 75 ps in every 10 ns at 100 MHz, so their
+average current is at most 0.07 mA, under 4% of the limit, and the limits are
+stated for DC. The risers and buses therefore meet the kit's rule as an
+average only, and a driver meant to meet it at the peak needs wider risers on
+Metal3 to Metal5 in parallel, which the column pitch of 3.06 um between taps
+does not allow.
 
 The NMOS of the buffer and the driver stand in one isolated p-well on VSSRF: a
 deep n-well (nBuLay) closed by an n-well ring on three sides and by the buffer

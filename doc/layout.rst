@@ -137,8 +137,8 @@ limits ("SG13G2 Process Specification", Section 2.15, 11 years at 105 C) are
 
 The trunks, rails, contacts and drain straps carry the peak current within
 the kit's limit. The risers, their vias to the trunk and the source buses
-carry up to 6.8 times their limit at the peak. The pulse lasts 75 ps in every 10 ns at 100 MHz, so their
-average current is at most 0.07 mA, under 4% of the limit, and the limits are
+carry up to 6.8 times their limit at the peak. The pulse lasts 75 ps in every 10 ns at 100 MHz, so each
+carries on average at most a twentieth of its limit, and the limits are
 stated for DC. The risers and buses therefore meet the kit's rule as an
 average only, and a driver meant to meet it at the peak needs wider risers on
 Metal3 to Metal5 in parallel, which the column pitch of 3.06 um between taps

@@ -174,13 +174,24 @@ netlist to ``build/extracted/pulse_core.spice`` (capacitance only).
      - Run
    * - DRC, kit KLayout deck, one thread
      - 0 errors
-     - ``signoff run signoff/pulse_core.toml --only drc,lvs``
+     - ``signoff run signoff/pulse_core.toml``
    * - LVS, Magic and netgen
-     - match, 86 devices and 9 ports
+     - match, 86 devices and 9 ports, in port order
      - same run
    * - Area (pulse_core.area_um2)
      - 26,588 um2
      - same run
+   * - Wiring capacitance (pulse_core.wiring_fF)
+     - 1,291 fF
+     - same run
+   * - core_width, extracted, every corner
+     - 82.4 to 266.7 ps, within 60 to 350 ps
+     - same run
+   * - fault_layout
+     - caught by LVS
+     - same run
+
+That run ended ``SIGNOFF PASS``.
 
 Extracted core
 --------------

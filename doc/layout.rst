@@ -231,6 +231,12 @@ against the 2 fF of the former estimate. A carries 117 fF against 3 fF, most of
 it inside the large output devices, which also delays both edges by about
 0.5 ns at tt.
 
+In the whole circuit the extracted core replaces the schematic one, because
+``signoff/biedgepulser.toml`` lists pulse_core as a leaf with its layout. The
+trim bench at tt gave no pulse on the extracted core, and a pulse of about
+140 ps at code 10 once the clock's high phase was made 2 ns long by hand,
+against about 79 ps on the schematic. ``doc/notes_layout.rst`` gives the runs.
+
 Isolated cascode
 ----------------
 

@@ -70,3 +70,19 @@ Attempts on core_width
     134.5 ps at tt, 201.3 ps at ss_hot, 266.7 ps at ss_cold and 82.4 ps at
     ff_cold, all extracted. The row was then written with bounds of 60 to
     350 ps, which these figures meet.
+
+The whole-circuit trim bench saw no pulse from the extracted core
+    ``signoff sim signoff/biedgepulser.toml trim --corner tt --samples 0``
+    simulated the extracted core (ngspice reports the schematic pulse_core as
+    a redefinition and ignores it) and stopped at its 30-minute time-out after
+    13 of 16 codes. Codes 0 to 12 gave no pulse at the driver gate (2 mV
+    peak). The same bench on the schematic gave 76.02 ps at code 10, 50.47 to
+    89.77 ps over the codes and steps of at most 2.9 ps, in 8.4 core-minutes.
+    Cause: ``benches/one_pulse.spice`` holds CLK high for 0.7 ns, and the
+    extracted delay cells need about 1 ns to settle after the rising edge, so
+    the falling edge meets cells that are still moving. A copy of the deck
+    with CLK high for 2 ns, run by hand at code 10 (tt), gave a pulse of about
+    140 ps on the extracted core against about 79 ps on the schematic. No fix
+    is made here. The trim window must be moved down by about 1.75 times, and
+    the bench's high phase made longer, before the extracted core can be
+    trimmed to 75 ps.

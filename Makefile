@@ -7,13 +7,15 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/home
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
+CORE_BLOCKS := pulse_core splitter delay_cell edge_gate pulse_buffer driver
+LVS_NETLISTS := $(patsubst %,build/netlist/lvs/%.spice,$(CORE_BLOCKS))
 CONFIG := signoff/biedgepulser.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= trim
 CORNER ?= tt
 SIGNOFF_RUN := build/signoff/biedgepulser
 
-.PHONY: all venv netlist sim block demo plots area benchmark signoff test clean
+.PHONY: all venv netlist sim block demo plots area benchmark signoff test clean layout layout-plot
 
 all: netlist
 
@@ -24,7 +26,7 @@ $(VENV)/.done: requirements.txt
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) $(LVS_NETLISTS)
 
 # netlist one leaf schematic as a subcircuit
 # xschem exits 1 without a netlist when HOME has no .xschem folder, so give it a private one.
@@ -35,6 +37,34 @@ build/netlist/%.spice: xschem/%.sch
 	@HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $< > build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; cat build/netlist/$*.log; exit 1; }
+
+# view of the drawn core for LVS and extraction
+# The drawn wires take the place of the estimated wire loads, so the view leaves them out.
+build/netlist/lvs/%.spice: build/netlist/%.spice
+	@mkdir -p build/netlist/lvs
+	grep -v -i ' cparasitic ' $< > $@
+
+build/netlist/lvs/pulse_core.spice: spice/pulse_core.spice
+	@mkdir -p build/netlist/lvs
+	grep -v -i ' cparasitic ' $< > $@
+
+# draw the core in Magic, then add the EXTBlock layer that Magic leaves out of rppd
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+layout: build/layout/pulse_core.gds
+
+build/layout/pulse_core.gds: layout/pulse_core.tcl layout/extblock.py
+	@rm -rf build/layout
+	@mkdir -p build/layout
+	LAYOUT_OUT=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/pulse_core.tcl \
+	  > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+	@grep -E "routes A and B" build/layout.log
+	@test -f build/layout/pulse_core.gds || { tail -20 build/layout.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py build/layout/pulse_core.gds
+
+# picture of the core for the documents
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/pulse_core.gds doc/plots/pulse_core_layout.png
 
 # one bench at one corner, for example make sim BENCH=pulse CORNER=ss_hot
 sim: netlist venv
@@ -65,7 +95,7 @@ area: netlist venv
 benchmark: venv
 	$(RUN) PYTHONPATH=python python -m biedgepulser.benchmark
 
-signoff: netlist venv
+signoff: netlist venv layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  $(RUN) signoff run $$config || exit 1; \

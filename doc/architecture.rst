@@ -86,11 +86,17 @@ inductor_q10.
      - Ports
      - Contents
    * - ook_gate
-     - CLK DATA RST_N PRBS_EN GCLK VDD VSS
+     - CLK DATA RST_N PRBS_EN GCLK VDD VSS PRBS SHIFT_CLK
      - Kit cells: sg13g2_lgcp_1 clock gate whose GATE input is RST_N and the
-       selected bit, a mux for PRBS_EN, and a PRBS9 of sg13g2_dfrbp_1
-       clocked on the falling CLK edge through a second clock gate that stops
-       it while PRBS_EN is low.
+       selected bit, a mux for PRBS_EN, and a second clock gate that gives
+       the PRBS9 register its shift clock on the falling CLK edge only while
+       PRBS_EN is high.
+   * - prbs9
+     - SHIFT_CLK RST_N Q9 VDD VSS
+     - Nine sg13g2_dfrbp_1 and an sg13g2_xor2_1 (x^9 + x^5 + 1, seed
+       100000000). Benches that hold PRBS_EN low use
+       ``spice/prbs9_idle.spice`` in its place, which ties Q9 to the level it
+       holds after reset.
    * - splitter
      - IN OUTP OUTN VDD VSS
      - Two inverters to OUTP, a pass gate and an inverter to OUTN, and a weak
@@ -112,8 +118,10 @@ inductor_q10.
      - Two inverters, 100u/60u and 260u/120u, both on VDDRF and VSSRF.
    * - driver
      - D G VDDRF VSSRF
-     - Switch 280u and cascode 560u, L = 0.13 um, cascode gate on VDDRF, no
-       gate bias (class C).
+     - Switch 116u on VSSRF, cascode 560u with its gate on VDDRF, and a 40u
+       lift from VDDRF to MID with its gate on D, all L = 0.13 um and no gate
+       bias (class C). The cascode and the lift sit in an isolated p-well with
+       their bulk on MID (``doc/drain_budget.rst``).
    * - trim_dac
      - CODE3 CODE2 CODE1 CODE0 VTUNE VFIX VDD VSS
      - Diode PMOS replica of three load devices, rppd string of 15 unequal
@@ -125,12 +133,15 @@ inductor_q10.
      - rppd 10 kohm and cap_cmim 34 pF (tau 0.34 us).
    * - bessel_filter
      - IN OUT VDDRF VSSRF
-     - Lp1 1.11 nH (to VDDRF) and Cp1 167 fF shunt, Cs1 603 fF and Ls1
-       0.44 nH series, Lp2 0.63 nH and Cp2 377 fF shunt, C3 467 fF series.
+     - Third-order Bessel bandpass for current drive in modified ladder form
+       (``doc/filter.rst``): Lp1 0.83 nH (to VDDRF) and Cp1 305 fF shunt, Cs1
+       421 fF and Ls1 1.5 nH series, Lp2 1.5 nH and Cp2 206 fF shunt to VSSRF,
+       C3 2.0 pF series.
    * - decap
      - VDD VSS VDDRF VSSRF
-     - RF 127 pF plus 355 pF behind 2 ohm rppd; core 101 pF plus 253 pF
-       behind 3.2 ohm; 17 pF from VSS to VSSRF.
+     - Thin-oxide MOS capacitors: RF 131 pF (NMOS) plus 350 pF behind 2 ohm
+       of rppd, core 98 pF (PMOS in its own n-well) plus 246 pF behind
+       3.2 ohm. 17 pF of cap_cmim from VSS to VSSRF.
 
 Pulse width and trim
 --------------------
@@ -155,11 +166,14 @@ reading.
 Benches
 -------
 
-Every whole-circuit bench feeds CLK, DATA and RST_N through 50 ohm with
-100 ps edges, TRIM and PRBS_EN through 1 kohm, VDD, VSS and VDDRF through
-0.2 ohm and 0.5 nH, VSSRF through 0.05 ohm and 0.1 nH, loads OUT with 100 fF
-and 50 ohm to the bench ground and WMON with 10 pF and 10 Mohm. Every
-transient holds its step at 1 ps or less around the pulse.
+Every pin of every bench reaches its bench source or load through a package
+feed. The whole-circuit benches feed CLK, DATA and RST_N through 50 ohm and
+0.5 nH with 100 ps edges, TRIM and PRBS_EN through 1 kohm and 0.5 nH, VDD, VSS
+and VDDRF through 0.2 ohm and 0.5 nH, and VSSRF through 0.05 ohm and 0.1 nH.
+OUT has 100 fF of pad and reaches its 50 ohm load to the bench ground through
+0.2 nH, and ``v(out)`` is read across that load. WMON reaches the tester's
+10 pF and 10 Mohm through 0.5 nH. Every transient holds its step at 1 ps or
+less around the pulse.
 
 .. list-table::
    :header-rows: 1
@@ -182,7 +196,19 @@ transient holds its step at 1 ps or less around the pulse.
      - WMON bisection, then 10110010 at 16 Mb/s (481 ns, 1 ps steps held by
        breakpoints only around each pulse)
      - symbol_errors, min_one_vpp, max_zero_vpp
+   * - prbs
+     - command
+     - PRBS_EN high with the register as transistors, 20 clocks at 100 MHz at
+       code 8, tt only
+     - bit_errors, min_one_vpp, max_zero_vpp
+   * - core
+     - deck
+     - pulse_core alone at fixed VFIX and VTUNE, one falling edge (analog
+       configuration ``signoff/pulse_core.toml``)
+     - width_ps
 
 Corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, wcs), ss_cold (1.08 V,
 -40 C, wcs) and ff_cold (1.32 V, -40 C, bcs), and 16 fixed-seed mismatch
-samples at tt for the trim bench.
+samples at tt for the trim bench. The block benches and the corner crossings
+are run by hand from ``benches/blocks.toml`` (``make block BENCH=... CORNER=...``),
+which holds every leaf as a schematic and adds the crossing corners.

@@ -10,7 +10,7 @@ let code = 0
 while code < 16
   alterparam code = $&code
   reset
-  tran 1p 3.3n 0 1p
+  tran 1p 4.8n 0 1p
   set gatefile = gate_$&code
   wrdata $gatefile v(xdut.gate)
   let code = code + 1

@@ -6,7 +6,7 @@
 .control
 set num_threads=1
 save xdut.gate
-tran 1p 3.3n 0 1p
+tran 1p 4.8n 0 1p
 wrdata gate v(xdut.gate)
 .endc
 

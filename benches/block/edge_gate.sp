@@ -46,21 +46,42 @@ xdrv VDDRF G VDDRF VSSRF driver
 xdec VDD VSS VDDRF VSSRF decap
 
 .option method=gear reltol=1e-4 rshunt=1e12
+.csparam supply_rf = {vdd_rf}
+
 .control
 set num_threads=1
 save v(A) v(B) v(Y) v(G)
-tran 1p 6.5n 0 1p
 
-* measure the pulse after the rising edges
-meas tran y_peak_v max v(Y) from=0.8n to=2n
-let y_half = y_peak_v/2
-meas tran y_up when v(Y)=y_half rise=1 from=0.8n
-meas tran y_down when v(Y)=y_half fall=1 from=0.8n
-let y_fwhm_ps = (y_down-y_up)*1e12
-print y_peak_v y_fwhm_ps
+* sweep the skew between A and B, 40 to 120 ps
+let index = 0
+while index < 17
+  let skew_ps = 40 + 5*index
+  let skew_s = skew_ps*1e-12
+  alterparam skew = $&skew_s
+  reset
+  tran 1p 2.6n 0 1p
 
-* measure any glitch while A falls first
-meas tran y_glitch_v max v(Y) from=4.8n to=6.5n
-print y_glitch_v
+  * height and width of the pulse on the driver gate
+  meas tran g_base avg v(G) from=0.5n to=0.9n
+  meas tran g_top max v(G) from=0.9n to=2.6n
+  let g_height = g_top - g_base
+  let g_half = g_base + g_height/2
+  let g_fwhm = 0
+  if g_height > 0.1
+    meas tran g_up when v(G)=g_half rise=1 from=0.9n
+    meas tran g_down when v(G)=g_half fall=1 from=0.9n
+    let g_fwhm = (g_down - g_up)*1e12
+  end
+
+  * width that WMON reads, the pulse area over VDDRF
+  let g_excess = v(G) - g_base
+  meas tran g_area integ g_excess from=0.9n to=2.6n
+  let g_wmon = g_area/supply_rf*1e12
+  let g_ratio = g_height/supply_rf
+  echo "g_fwhm_ps_$&skew_ps = $&g_fwhm"
+  echo "g_wmon_ps_$&skew_ps = $&g_wmon"
+  echo "g_height_$&skew_ps = $&g_ratio"
+  let index = index + 1
+end
 .endc
 .end

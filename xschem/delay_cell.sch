@@ -41,13 +41,18 @@ C {lab_pin.sym} 660 -510 2 0 {name=l16 lab=XP}
 C {lab_pin.sym} 660 -450 2 0 {name=l17 lab=TAIL}
 C {lab_pin.sym} 660 -480 2 0 {name=l18 lab=VSS}
 T {W = 2u, L = 0.13u   full tail switched with the low node under 0.1 V} 380 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 440 -760 0 0 {name=R2 w=0.5e-6 l=80e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 -760 0 0 {name=M31 l=1.42u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 400 -760 0 0 {name=l135 lab=VSS}
+C {lab_pin.sym} 440 -760 2 0 {name=l136 lab=VDD}
 C {lab_pin.sym} 440 -790 2 0 {name=l19 lab=VDD}
 C {lab_pin.sym} 440 -730 2 0 {name=l20 lab=XN}
-C {sg13g2_pr/rppd.sym} 680 -760 0 0 {name=R3 w=0.5e-6 l=80e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 -760 0 0 {name=M32 l=1.42u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 -760 0 0 {name=l137 lab=VSS}
+C {lab_pin.sym} 680 -760 2 0 {name=l138 lab=VDD}
 C {lab_pin.sym} 680 -790 2 0 {name=l21 lab=VDD}
 C {lab_pin.sym} 680 -730 2 0 {name=l22 lab=XP}
-T {l = 80u, w = 0.5u   42 kohm, carries most of the charging current so that delay follows R and C} 380 -680 0 0 0.2 0.2 {}
+T {W = 0.8u, L = 1.42u   fixed load, gate on VSS, carries most of the charging current at full drive like an inverter, so the delay follows MOS speed as the edge gate and buffer do} 380 -680 0 0 0.2 0.2 {}
+T {W/L sets the window, 69 to 108 ps at tt, and the long channel keeps its mismatch near that of the detectors} 380 -655 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -920 0 0 {name=M5 l=0.35u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 -920 0 0 {name=l23 lab=VCTRL}
 C {lab_pin.sym} 420 -950 2 0 {name=l24 lab=VDD}
@@ -129,7 +134,7 @@ C {lab_pin.sym} 1420 -530 2 0 {name=l80 lab=NB}
 C {lab_pin.sym} 1420 -500 2 0 {name=l81 lab=VSS}
 C {lab_pin.sym} 1420 -470 2 0 {name=l82 lab=VSS}
 T {NAND latch, W = 2u   LN = not(SN and LP), LP = not(SP and LN), sized so that its own mismatch stays below the detectors'} 1200 -430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1660 -920 0 0 {name=M20 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1660 -920 0 0 {name=M20 l=0.13u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1640 -920 0 0 {name=l83 lab=LP}
 C {lab_pin.sym} 1680 -950 2 0 {name=l84 lab=VDD}
 C {lab_pin.sym} 1680 -920 2 0 {name=l85 lab=VDD}
@@ -139,7 +144,7 @@ C {lab_pin.sym} 1640 -800 0 0 {name=l87 lab=LP}
 C {lab_pin.sym} 1680 -830 2 0 {name=l88 lab=DN1}
 C {lab_pin.sym} 1680 -800 2 0 {name=l89 lab=VSS}
 C {lab_pin.sym} 1680 -770 2 0 {name=l90 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1660 -620 0 0 {name=M22 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1660 -620 0 0 {name=M22 l=0.13u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1640 -620 0 0 {name=l91 lab=LN}
 C {lab_pin.sym} 1680 -650 2 0 {name=l92 lab=VDD}
 C {lab_pin.sym} 1680 -620 2 0 {name=l93 lab=VDD}
@@ -149,25 +154,25 @@ C {lab_pin.sym} 1640 -500 0 0 {name=l95 lab=LN}
 C {lab_pin.sym} 1680 -530 2 0 {name=l96 lab=DP1}
 C {lab_pin.sym} 1680 -500 2 0 {name=l97 lab=VSS}
 C {lab_pin.sym} 1680 -470 2 0 {name=l98 lab=VSS}
-T {OUTN taper 8u/2u, 8u/32u, 220u/44u   skewed for the rising edge, the only one that times the pulse} 1560 -430 0 0 0.2 0.2 {}
-T {220u PMOS   A feeds the edge gate's pulse current into Y, so it must stay near VDD while Y charges (Y lags A by 38 ps at ss_hot with 64u)} 1560 -405 0 0 0.2 0.2 {}
-T {OUTP drives only a 3 fF stub, so after DP1, which matches DN1 for the latch, it stays at 2u/1u to save energy} 1560 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -920 0 0 {name=M24 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {OUTN taper 12u/2u, 16u/64u, 440u/88u   skewed for the rising edge, the only one that times the pulse, with a falling edge that still settles within the shortest clock phase} 1560 -430 0 0 0.2 0.2 {}
+T {440u PMOS   A feeds the edge gate's pulse current into Y, so it must stay near VDD while Y charges (A stalled at 0.9 V with 220u against the 280u gate)} 1560 -405 0 0 0.2 0.2 {}
+T {OUTP drives only a 3 fF stub, so after DP1 (12u/2u), which matches DN1 for the latch, it stays at 2u/1u to save energy} 1560 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -920 0 0 {name=M24 l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1880 -920 0 0 {name=l103 lab=DN1}
 C {lab_pin.sym} 1920 -950 2 0 {name=l104 lab=VDD}
 C {lab_pin.sym} 1920 -920 2 0 {name=l105 lab=VDD}
 C {lab_pin.sym} 1920 -890 2 0 {name=l106 lab=DN2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -800 0 0 {name=M23 l=0.13u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -800 0 0 {name=M23 l=0.13u w=64u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1880 -800 0 0 {name=l107 lab=DN1}
 C {lab_pin.sym} 1920 -830 2 0 {name=l108 lab=DN2}
 C {lab_pin.sym} 1920 -800 2 0 {name=l109 lab=VSS}
 C {lab_pin.sym} 1920 -770 2 0 {name=l110 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2140 -920 0 0 {name=M26 l=0.13u w=220u ng=110 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2140 -920 0 0 {name=M26 l=0.13u w=440u ng=220 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 -920 0 0 {name=l111 lab=DN2}
 C {lab_pin.sym} 2160 -950 2 0 {name=l112 lab=VDD}
 C {lab_pin.sym} 2160 -920 2 0 {name=l113 lab=VDD}
 C {lab_pin.sym} 2160 -890 2 0 {name=l114 lab=OUTN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2140 -800 0 0 {name=M25 l=0.13u w=44u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2140 -800 0 0 {name=M25 l=0.13u w=88u ng=44 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 -800 0 0 {name=l115 lab=DN2}
 C {lab_pin.sym} 2160 -830 2 0 {name=l116 lab=OUTN}
 C {lab_pin.sym} 2160 -800 2 0 {name=l117 lab=VSS}

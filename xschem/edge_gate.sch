@@ -12,22 +12,22 @@ C {iopin.sym} -260 -180 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -260 -140 0 0 {name=p5 lab=VSS}
 
 T {pull-up from A} -120 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -80 0 0 {name=M1 l=0.13u w=140u ng=70 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -80 0 0 {name=M1 l=0.13u w=280u ng=140 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -110 0 1 {name=l1 lab=A}
 C {lab_pin.sym} -20 -80 0 0 {name=l2 lab=B}
 C {lab_pin.sym} 20 -80 0 1 {name=l3 lab=A}
 C {lab_pin.sym} 20 -50 0 1 {name=l4 lab=Y}
-T {W = 140u, ng = 70   charges Y (first buffer stage, 160u of gate) from A, 0.98 V at 75 ps on the driver gate at ss_hot} 60 -150 0 0 0.2 0.2 {}
+T {W = 280u, ng = 140   charges Y (first buffer stage, 380u of gate) from A, the slowest edge of the path at ss} 60 -150 0 0 0.2 0.2 {}
 T {L = 0.13u           minimum length for the fastest edge} 60 -125 0 0 0.2 0.2 {}
 T {body on A           its own well follows A, so no body effect delays the turn-on while A rises} 60 -100 0 0 0.2 0.2 {}
 
 T {pull-down on B} -120 20 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M2 l=0.13u w=60u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M2 l=0.13u w=120u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 1 {name=l5 lab=Y}
 C {lab_pin.sym} -20 100 0 0 {name=l6 lab=B}
 C {lab_pin.sym} 20 100 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 130 0 1 {name=l8 lab=VSS}
-T {W = 60u, ng = 30    ends the pulse in about 30 ps against M1, which B turns off only late in its edge} 60 50 0 0 0.2 0.2 {}
+T {W = 120u, ng = 60   ends the pulse in about 30 ps against M1, which B turns off only late in its edge} 60 50 0 0 0.2 0.2 {}
 T {L = 0.13u           minimum length} 60 75 0 0 0.2 0.2 {}
 
 T {wire load} 400 -200 0 0 0.3 0.3 {}

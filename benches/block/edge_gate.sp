@@ -23,12 +23,12 @@ xp1 n1 in vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
 xn1 n1 in vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 xp2 n2 n1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
 xn2 n2 n1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-xp3 n3 n2 vdd vdd sg13_lv_pmos w=22u l=0.13u ng=11
-xn3 n3 n2 vss vss sg13_lv_nmos w=11u l=0.13u ng=6
-xp4 n4 n3 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
-xn4 n4 n3 vss vss sg13_lv_nmos w=32u l=0.13u ng=16
-xp5 out n4 vdd vdd sg13_lv_pmos w=220u l=0.13u ng=110
-xn5 out n4 vss vss sg13_lv_nmos w=44u l=0.13u ng=22
+xp3 n3 n2 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6
+xn3 n3 n2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xp4 n4 n3 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8
+xn4 n4 n3 vss vss sg13_lv_nmos w=64u l=0.13u ng=32
+xp5 out n4 vdd vdd sg13_lv_pmos w=440u l=0.13u ng=220
+xn5 out n4 vss vss sg13_lv_nmos w=88u l=0.13u ng=44
 .ends
 
 * drive A first and B skew later, on the rising and on the falling edge

@@ -52,64 +52,62 @@ At a fixed overdrive the scale spans 0.85 to 1.52. With the tap offsets set by
 the string current through the same replica, as the DAC now does, the scale of
 W at a fixed code narrowed to 0.94 to 1.25 at the A and B edges.
 
-Whole circuit at each code
---------------------------
+Window with full-drive PMOS loads
+---------------------------------
 
-The trim bench of the sign-off run (``signoff run signoff/biedgepulser.toml``,
-schematic) gives the FWHM and height at the driver gate for every code. The
-scale columns are the ratio to tt at the same code.
+The delay cells now charge XN and XP through a PMOS whose gate is on VSS,
+so the window follows MOS speed. The block bench
+``benches/block/delay_pair.sp`` (schematic, trim bench clock, the final path
+sizes but a load of 0.8/1.35 um) gives W from A to B at codes 0 and 15 and
+the ratio to tt. The ss_bcs_cold row is the crossing of slow MOS with fast
+passives at 1.08 V and -40 C.
 
 .. list-table::
    :header-rows: 1
 
-   * - Code
-     - tt (ps / V)
-     - ss_hot
-     - ss_cold
-     - ff_cold
-     - Scale ss_hot, ss_cold, ff_cold
-   * - 0
-     - 56.6 / 1.16
-     - no pulse
-     - 53.2 / 0.64
-     - 61.4 / 1.39
-     - 0, 0.94, 1.08
-   * - 4
-     - 65.9 / 1.23
-     - no pulse
-     - 78.2 / 0.95
-     - 68.5 / 1.39
-     - 0, 1.19, 1.04
-   * - 5
-     - 68.7 / 1.24
-     - 30.8 / 0.18
-     - 84.1 / 1.03
-     - 71.1 / 1.39
-     - 0.45, 1.22, 1.03
-   * - 8
-     - 76.6 / 1.26
-     - 49.3 / 0.57
-     - 97.9 / 1.14
-     - 78.6 / 1.37
-     - 0.64, 1.28, 1.03
-   * - 12
-     - 88.5 / 1.26
-     - 75.3 / 0.92
-     - 114.7 / 1.16
-     - 90.0 / 1.35
-     - 0.85, 1.30, 1.02
-   * - 15
-     - 98.0 / 1.25
-     - 87.2 / 1.06
-     - 126.1 / 1.15
-     - 99.1 / 1.33
-     - 0.89, 1.29, 1.01
+   * - Corner
+     - W at code 0
+     - W at code 15
+     - Scale
+   * - tt
+     - 65 ps
+     - 101 ps
+     - 1
+   * - ss_hot
+     - 88 ps
+     - 136 ps
+     - 1.35
+   * - ss_cold
+     - 79 ps
+     - 125 ps
+     - 1.22 to 1.24
+   * - ss_bcs_cold
+     - 71 ps
+     - 114 ps
+     - 1.09 to 1.13
+   * - ff_cold
+     - 49 ps
+     - 77 ps
+     - 0.76
 
-At the driver gate the two slow corners part company. At ss_cold the width
-grows by 1.29 at a fixed code, while at ss_hot the gate and buffer shorten the
-pulse so much that codes 0 to 4 give nothing and code 15 reaches only 0.89 of
-its tt width. The DAC's string current falls at cold (the replica's threshold
-rises), which slows the tuned cell at ss_cold but not at ss_hot, and the gate and
-buffer need about 72 ps between A and B at both slow corners before the pulse
-reaches the driver gate. The ``trim_step`` row at ss_hot stays open until the
-window scales up at ss_hot as well.
+The path needs 1.24 times its tt value of W for a 75 ps pulse at both slow
+corners and 0.95 at ff_cold (same bench), so the PMOS window tracks the
+path at ss_cold and over-tracks at ss_hot and ff_cold. The load loses more
+current at hot than the short-channel path does. The remaining sheet
+dependence comes through the DAC, whose tap currents follow the replica's
+overdrive and with it the string current, so the window at ss with bcs
+passives is 0.91 of its ss_cold value.
+
+For comparison, the same bench with the rppd loads of the first whole
+circuit scaled by 1.07 at ss_hot, 1.25 at ss_cold and 0.95 at ff_cold, and a
+load of half rppd and half PMOS by 1.17, 1.24 and 0.85, but by only 1.0 at
+ss with bcs passives.
+
+Whole circuit at each code
+--------------------------
+
+The trim bench (``signoff sim signoff/biedgepulser.toml trim``, schematic,
+CLK high for 2.2 ns) gives the FWHM at the driver gate for every code. The
+scale columns are the ratio to tt at the same code.
+
+RESULTS_PLACEHOLDER

@@ -24,52 +24,52 @@ C {sg13g2_pr/rppd.sym} 200 -1700 0 0 {name=R16 w=1e-6 l=18.257e-6 model=rppd bod
 C {lab_pin.sym} 200 -1730 2 0 {name=l5 lab=TOP}
 C {lab_pin.sym} 200 -1670 2 0 {name=l6 lab=T15}
 T {4.9 kohm   sets the top of the window, W = 95 ps at tt} 260 -1710 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 -1600 0 0 {name=R15 w=2e-6 l=0.904e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -1600 0 0 {name=R15 w=2e-6 l=0.957e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -1630 2 0 {name=l7 lab=T15}
 C {lab_pin.sym} 200 -1570 2 0 {name=l8 lab=T14}
-C {sg13g2_pr/rppd.sym} 200 -1500 0 0 {name=R14 w=2e-6 l=0.896e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -1500 0 0 {name=R14 w=2e-6 l=0.948e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -1530 2 0 {name=l9 lab=T14}
 C {lab_pin.sym} 200 -1470 2 0 {name=l10 lab=T13}
-C {sg13g2_pr/rppd.sym} 200 -1400 0 0 {name=R13 w=2e-6 l=0.906e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -1400 0 0 {name=R13 w=2e-6 l=0.959e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -1430 2 0 {name=l11 lab=T13}
 C {lab_pin.sym} 200 -1370 2 0 {name=l12 lab=T12}
-C {sg13g2_pr/rppd.sym} 200 -1300 0 0 {name=R12 w=2e-6 l=0.908e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -1300 0 0 {name=R12 w=2e-6 l=0.961e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -1330 2 0 {name=l13 lab=T12}
 C {lab_pin.sym} 200 -1270 2 0 {name=l14 lab=T11}
-C {sg13g2_pr/rppd.sym} 200 -1200 0 0 {name=R11 w=2e-6 l=0.888e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -1200 0 0 {name=R11 w=2e-6 l=0.94e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -1230 2 0 {name=l15 lab=T11}
 C {lab_pin.sym} 200 -1170 2 0 {name=l16 lab=T10}
-C {sg13g2_pr/rppd.sym} 200 -1100 0 0 {name=R10 w=2e-6 l=0.886e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -1100 0 0 {name=R10 w=2e-6 l=0.938e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -1130 2 0 {name=l17 lab=T10}
 C {lab_pin.sym} 200 -1070 2 0 {name=l18 lab=T9}
-C {sg13g2_pr/rppd.sym} 200 -1000 0 0 {name=R9 w=2e-6 l=0.716e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -1000 0 0 {name=R9 w=2e-6 l=0.713e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -1030 2 0 {name=l19 lab=T9}
 C {lab_pin.sym} 200 -970 2 0 {name=l20 lab=T8}
-C {sg13g2_pr/rppd.sym} 200 -900 0 0 {name=R8 w=2e-6 l=0.718e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -900 0 0 {name=R8 w=3e-6 l=0.867e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -930 2 0 {name=l21 lab=T8}
 C {lab_pin.sym} 200 -870 2 0 {name=l22 lab=T7}
-C {sg13g2_pr/rppd.sym} 200 -800 0 0 {name=R7 w=2e-6 l=0.728e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -800 0 0 {name=R7 w=3e-6 l=0.88e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -830 2 0 {name=l23 lab=T7}
 C {lab_pin.sym} 200 -770 2 0 {name=l24 lab=T6}
-C {sg13g2_pr/rppd.sym} 200 -700 0 0 {name=R6 w=2e-6 l=0.734e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -700 0 0 {name=R6 w=3e-6 l=0.887e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -730 2 0 {name=l25 lab=T6}
 C {lab_pin.sym} 200 -670 2 0 {name=l26 lab=T5}
-C {sg13g2_pr/rppd.sym} 200 -600 0 0 {name=R5 w=2e-6 l=0.736e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -600 0 0 {name=R5 w=3e-6 l=0.889e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -630 2 0 {name=l27 lab=T5}
 C {lab_pin.sym} 200 -570 2 0 {name=l28 lab=T4}
-C {sg13g2_pr/rppd.sym} 200 -500 0 0 {name=R4 w=3e-6 l=0.827e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -500 0 0 {name=R4 w=3e-6 l=0.604e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -530 2 0 {name=l29 lab=T4}
 C {lab_pin.sym} 200 -470 2 0 {name=l30 lab=T3}
-C {sg13g2_pr/rppd.sym} 200 -400 0 0 {name=R3 w=3e-6 l=0.827e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -400 0 0 {name=R3 w=3e-6 l=0.604e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -430 2 0 {name=l31 lab=T3}
 C {lab_pin.sym} 200 -370 2 0 {name=l32 lab=T2}
-C {sg13g2_pr/rppd.sym} 200 -300 0 0 {name=R2 w=3e-6 l=0.821e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -300 0 0 {name=R2 w=3e-6 l=0.599e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -330 2 0 {name=l33 lab=T2}
 C {lab_pin.sym} 200 -270 2 0 {name=l34 lab=T1}
-C {sg13g2_pr/rppd.sym} 200 -200 0 0 {name=R1 w=3e-6 l=0.812e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -200 0 0 {name=R1 w=3e-6 l=0.593e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -230 2 0 {name=l35 lab=T1}
 C {lab_pin.sym} 200 -170 2 0 {name=l36 lab=T0}
-T {segments of 95, 130 and 150 ohm (w = 3u, then 2u)   steps of 1.6, 2.2 and 2.6 ps at tt, because the gate pulse grows up to 3 times faster than W near the bottom of the window at ss_cold and ss_hot} 260 -1000 0 0 0.2 0.2 {}
+T {segments of about 70 ohm (codes 0 to 4) and 105 to 155 ohm (codes 5 to 15)   steps of 2.5 and 3.4 ps at tt, because the gate pulse at ss_cold grows 2.4 times faster than W at the bottom and 1.9 times above, while ff_cold, whose window scales by 0.76, needs the top of the window} 260 -1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 -200 0 0 {name=R17 w=1e-6 l=15.562e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -230 2 0 {name=l37 lab=T0}
 C {lab_pin.sym} 400 -170 2 0 {name=l38 lab=VFIX}

@@ -110,4 +110,63 @@ The trim bench (``signoff sim signoff/biedgepulser.toml trim``, schematic,
 CLK high for 2.2 ns) gives the FWHM at the driver gate for every code. The
 scale columns are the ratio to tt at the same code.
 
-RESULTS_PLACEHOLDER
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - tt (ps / V)
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Scale ss_hot, ss_cold, ff_cold
+   * - 0
+     - 57.7 / 1.25
+     - 66.6 / 0.98
+     - 37.6 / 0.41
+     - 45.6 / 1.38
+     - 1.15, 0.65, 0.79
+   * - 2
+     - 62.9 / 1.25
+     - 75.2 / 1.09
+     - 50.1 / 0.66
+     - 48.8 / 1.38
+     - 1.20, 0.80, 0.78
+   * - 4
+     - 68.0 / 1.25
+     - 84.7 / 1.12
+     - 62.7 / 0.84
+     - 52.1 / 1.37
+     - 1.25, 0.92, 0.77
+   * - 6
+     - 74.5 / 1.24
+     - 96.6 / 1.12
+     - 74.1 / 1.09
+     - 56.1 / 1.36
+     - 1.30, 0.99, 0.75
+   * - 8
+     - 80.3 / 1.22
+     - 106.7 / 1.10
+     - 87.0 / 1.16
+     - 60.0 / 1.35
+     - 1.33, 1.08, 0.75
+   * - 12
+     - 95.0 / 1.22
+     - 129.1 / 1.13
+     - 116.8 / 1.16
+     - 71.3 / 1.32
+     - 1.36, 1.23, 0.75
+   * - 15
+     - 105.1 / 1.24
+     - 144.4 / 1.14
+     - 132.3 / 1.18
+     - 79.5 / 1.33
+     - 1.37, 1.26, 0.76
+
+Near the bottom of the window the scale at ss_cold is below 1 because the
+path, not the window, sets the width there: the pulse is still forming and
+is under full height. From code 8 up, where every corner has a full-height
+pulse, the width scales by 1.33 to 1.37 at ss_hot, 1.08 to 1.26 at ss_cold and
+0.75 at ff_cold. The tester keeps code 6 at tt (74.5 ps), code 2 at ss_hot
+(75.2 ps), code 7 at ss_cold (80.5 ps) and code 14 at ff_cold (76.9 ps).
+At ss_cold WMON reads the 74.1 ps pulse of code 6 as 69.2 ps, so the tester
+keeps the next code.

@@ -50,27 +50,91 @@ Trim bench clock
 Results
 -------
 
+The trim bench at the four corners (``signoff sim signoff/biedgepulser.toml
+trim``, schematic, runs ``trim_d2`` and ``trim_d2b``):
+
 .. list-table::
    :header-rows: 1
 
-   * - Run (bench trim, schematic)
+   * - Corner
      - Code 0
      - Code 15
      - Largest step
      - Code kept from WMON
      - Width kept
+     - Height kept
    * - tt
-     - 56.5 ps
-     - 107.4 ps
-     - 4.2 ps
+     - 57.7 ps
+     - 105.1 ps
+     - 4.0 ps
      - 6
-     - 77.5 ps
+     - 74.5 ps
+     - 1.24 V
    * - ss_hot
-     - 65.0 ps
-     - 148.0 ps
-     - 7.6 ps
+     - 66.6 ps
+     - 144.4 ps
+     - 6.2 ps
      - 2
-     - 75.7 ps
+     - 75.2 ps
+     - 1.09 V
+   * - ss_cold
+     - 37.6 ps
+     - 132.3 ps
+     - 8.5 ps
+     - 7
+     - 80.5 ps
+     - 1.14 V
+   * - ff_cold
+     - 45.6 ps
+     - 79.5 ps
+     - 3.0 ps
+     - 14
+     - 76.9 ps
+     - 1.33 V
+
+The trim is monotonic at every corner, and so is the WMON reading. The
+ss_cold width is inside the row but 0.5 ps from its edge: WMON reads the
+74.1 ps pulse of code 6 as 69.2 ps, because that pulse has only just reached
+full height and undershoots after it, so the tester keeps code 7.
+
+CROSSINGS_PLACEHOLDER
+
+Attempts on the open rows
+-------------------------
+
+Attempts 1 and 2 are in ``doc/design_notes.rst``. The rows here continue
+them, all on the trim bench (schematic) unless a block bench is named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Figures
+   * - 3a
+     - Edge gate 200u/100u, buffer 220u/130u and 360u/180u, sized on the edge
+       gate bench with settled stand-ins; rppd loads; CLK high 0.7 ns
+     - ss_hot: codes 0 to 11 give no pulse, code 15 gives 38.4 ps at 0.50 V
+       (trim_step 24.4 ps, pulse_width 38.4 ps). The larger gate loaded A,
+       which then stalled near 0.9 V.
+   * - 3b
+     - Full-drive PMOS loads (0.8/1.42 um), OUTN taper 12u/2u, 16u/64u,
+       440u/88u, gate 280u/120u, buffer 240u/140u and 680u/300u, CLK high
+       2.2 ns, DAC unchanged
+     - tt 77.5 ps (code 6, step 4.2 ps), ss_hot 75.7 ps (code 2, step
+       7.6 ps), ss_cold 80.6 ps (code 6, step 8.5 ps), ff_cold 76.2 ps (code
+       13, step 2.8 ps). Every code forms a pulse at the four corners.
+   * - 3c
+     - DAC segments of about 70 ohm for codes 0 to 8 and 210 ohm above
+     - tt 76.7 ps (code 8, step 5.2 ps); ss_cold 78.8 ps (code 8) with steps
+       of 10.7 and 11.5 ps at codes 9 and 10, where ss_cold still trims
+       steeply (trim_step fails)
+   * - 3d
+     - DAC segments of about 70 ohm for codes 0 to 4 and 105 to 155 ohm above
+     - tt 74.5 ps (code 6, step 4.0 ps), ss_hot 75.2 ps (code 2, step
+       6.2 ps), ss_cold 80.5 ps (code 7, step 8.5 ps), ff_cold 76.9 ps (code
+       14, step 3.0 ps). Kept: every corner within 75 +/- 6 ps with every code
+       forming a pulse, ss_cold outside the 4 ps aim.
 
 Failures and fixes
 ------------------

@@ -1,0 +1,73 @@
+"""Clock timing of the single-pulse trim stimulus"""
+
+import re
+from pathlib import Path
+
+import pytest
+
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+
+# The delay cells finish their falling outputs up to 1.7 ns after the rising
+# clock edge at ss_hot, and the widest code at ss_cold ends about 1.6 ns after
+# the falling edge, so both margins are held at 2 ns.
+SETTLE = 2e-9
+TAIL = 2e-9
+
+
+def seconds(text):
+    units = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    match = re.fullmatch(r"([0-9.]+(?:e-?\d+)?)([fpnum]?)", text.strip().lower())
+    if not match:
+        raise ValueError(f"not a time: {text!r}")
+    return float(match[1]) * units.get(match[2], 1.0)
+
+
+def clock_edges(deck_text):
+    """(rise, fall) mid-points of the single CLK pulse in a PWL source."""
+    match = re.search(r"^Vclk\s+\S+\s+\S+\s+PWL\(([^)]*)\)", deck_text, re.I | re.M)
+    if not match:
+        raise ValueError("no Vclk PWL source")
+    values = match[1].split()
+    times = [seconds(value) for value in values[0::2]]
+    levels = [0.0 if value == "0" else 1.0 for value in values[1::2]]
+    edges = [(times[index] + times[index + 1]) / 2 for index in range(len(levels) - 1)
+             if levels[index] != levels[index + 1]]
+    if len(edges) != 2 or levels[0] != 0.0:
+        raise ValueError(f"expected one high pulse, got edges at {edges}")
+    return edges[0], edges[1]
+
+
+def stop_time(deck_text):
+    match = re.search(r"^\s*tran\s+\S+\s+(\S+)", deck_text, re.M)
+    if not match:
+        raise ValueError("no tran line")
+    return seconds(match[1])
+
+
+def test_edges_of_a_known_pulse():
+    rise, fall = clock_edges("Vclk clk_s 0 PWL(0 0 1n 0 1.2n {vdd} 3n {vdd} 3.2n 0)")
+    assert rise == pytest.approx(1.1e-9, abs=1e-15)
+    assert fall == pytest.approx(3.1e-9, abs=1e-15)
+
+
+def test_a_missing_or_garbled_clock_fails():
+    with pytest.raises(ValueError):
+        clock_edges("Vdata data_s 0 {vdd}")
+    with pytest.raises(ValueError):
+        clock_edges("Vclk clk_s 0 PWL(0 {vdd} 1n {vdd} 1.1n 0)")
+    with pytest.raises(ValueError):
+        stop_time(".control\n.endc")
+
+
+def test_cells_settle_before_the_falling_edge():
+    rise, fall = clock_edges((BENCHES / "one_pulse.spice").read_text())
+    print(f"CLK high from {rise * 1e9:.2f} to {fall * 1e9:.2f} ns")
+    assert fall - rise >= SETTLE
+
+
+@pytest.mark.parametrize("deck", ["trim.sp", "width.sp"])
+def test_pulse_ends_inside_the_run(deck):
+    _, fall = clock_edges((BENCHES / "one_pulse.spice").read_text())
+    stop = stop_time((BENCHES / deck).read_text())
+    print(f"{deck}: run ends {(stop - fall) * 1e9:.2f} ns after the falling edge")
+    assert stop - fall >= TAIL

@@ -170,3 +170,9 @@ pulse, the width scales by 1.33 to 1.37 at ss_hot, 1.08 to 1.26 at ss_cold and
 (75.2 ps), code 7 at ss_cold (80.5 ps) and code 14 at ff_cold (76.9 ps).
 At ss_cold WMON reads the 74.1 ps pulse of code 6 as 69.2 ps, so the tester
 keeps the next code.
+
+At the crossings (``signoff sim benches/blocks.toml trim``, schematic) the
+window at ss with bcs passives, 1.08 V and -40 C (run ``trim_x1``) gives no
+pulse at codes 0 to 2 and 118.1 ps at code 15, a scale of 0.89 of ss_cold at
+code 15. With ff MOS and wcs passives at 1.08 V and 85 C (run ``trim_x2``)
+codes 0 and 15 give 71.3 and 117.2 ps, a scale of 1.24 and 1.12 of tt.

@@ -97,7 +97,44 @@ ss_cold width is inside the row but 0.5 ps from its edge: WMON reads the
 74.1 ps pulse of code 6 as 69.2 ps, because that pulse has only just reached
 full height and undershoots after it, so the tester keeps code 7.
 
-CROSSINGS_PLACEHOLDER
+The 16 mismatch samples at tt (``--samples 16``, WMON bisection, run
+``trim_mc``) trim to 74.35 to 78.24 ps, at codes 0 to 10. Sample 5 keeps
+code 0 with 78.24 ps, so the bottom of the window at tt has no margin left
+for a sample whose pair is slower still.
+
+The crossings ran on the trim bench through ``benches/blocks.toml``, whose
+corners set the passives apart from the MOS corner (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing (run)
+     - Code 0
+     - Code 15
+     - Largest step
+     - Code kept
+     - Width kept
+   * - ss MOS, bcs passives, 1.08 V, -40 C (``trim_x1``)
+     - no pulse
+     - 118.1 ps
+     - 22.3 ps
+     - 10
+     - 78.1 ps
+   * - ff MOS, wcs passives, 1.08 V, 85 C (``trim_x2``)
+     - 71.3 ps
+     - 117.2 ps
+     - 3.8 ps
+     - 1
+     - 73.7 ps
+
+At ss with bcs passives codes 0 to 2 still give no pulse (codes 0 to 7 before
+this change), so trim_step fails there at 22.3 ps, from code 2 to the 22.3 ps
+runt of code 3. The window is 0.91 of its ss_cold value through the DAC (see
+``doc/corner_scale.rst``), and the bottom of the window at tt cannot move up
+to cover it, because ss_hot trims at code 2 and one tt sample already keeps
+code 0. Removing the sheet dependence of the DAC's tap currents is the next
+step: the replica's overdrive, which follows the string current, sets part
+of every tap current.
 
 Attempts on the open rows
 -------------------------

@@ -175,4 +175,6 @@ At the crossings (``signoff sim benches/blocks.toml trim``, schematic) the
 window at ss with bcs passives, 1.08 V and -40 C (run ``trim_x1``) gives no
 pulse at codes 0 to 2 and 118.1 ps at code 15, a scale of 0.89 of ss_cold at
 code 15. With ff MOS and wcs passives at 1.08 V and 85 C (run ``trim_x2``)
-codes 0 and 15 give 71.3 and 117.2 ps, a scale of 1.24 and 1.12 of tt.
+codes 0 and 15 give 71.3 and 117.2 ps, a scale of 1.24 and 1.12 of tt, and
+fast and hot at 1.08 V with bcs passives (run ``trim_x3``) 57.3 and 106.6 ps,
+a scale of 0.99 and 1.01.

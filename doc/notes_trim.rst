@@ -126,6 +126,12 @@ corners set the passives apart from the MOS corner (schematic):
      - 3.8 ps
      - 1
      - 73.7 ps
+   * - ff MOS, bcs passives, 1.08 V, 85 C (``trim_x3``)
+     - 57.3 ps
+     - 106.6 ps
+     - 4.2 ps
+     - 6
+     - 74.6 ps
 
 At ss with bcs passives codes 0 to 2 still give no pulse (codes 0 to 7 before
 this change), so trim_step fails there at 22.3 ps, from code 2 to the 22.3 ps

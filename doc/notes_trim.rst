@@ -33,9 +33,10 @@ Edge gate and buffer
 
 Trim DAC
    The string keeps its replica and its end resistors. Its segments are now
-   about 70 ohm for codes 0 to 8, where tt, ss_hot and ss_cold trim and where
-   the gate pulse grows 2 to 3 times faster than W at ss, and about 210 ohm
-   for codes 9 to 15, where ff_cold trims.
+   about 70 ohm for codes 0 to 4 (2.5 ps steps at tt), where the gate pulse at
+   ss_cold grows 2.4 times faster than W, and 105 to 155 ohm for codes 5 to 15
+   (3.4 ps), where it still grows 1.9 times faster and where ff_cold, whose
+   window scales by 0.76, trims near the top.
 
 Trim bench clock
    The single-pulse stimulus of the trim bench (``benches/one_pulse.spice``)

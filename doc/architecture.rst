@@ -212,3 +212,18 @@ Corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, wcs), ss_cold (1.08 V,
 samples at tt for the trim bench. The block benches and the corner crossings
 are run by hand from ``benches/blocks.toml`` (``make block BENCH=... CORNER=...``),
 which holds every leaf as a schematic and adds the crossing corners.
+
+Layout
+------
+
+One Magic script, ``layout/pulse_core.tcl`` (``make layout``), draws pulse_core
+from the kit's device generators: the splitter, both delay cells as one cell
+placed twice in the same orientation, the edge gate, the buffer and the
+driver, whose cascode and lift sit in an isolated p-well on MID. The filter,
+inductor models, DAC, monitor and decoupling stay schematic. The analog
+configuration ``signoff/pulse_core.toml`` checks the drawn core alone (DRC,
+LVS against the schematics without their estimated wire loads, and the core
+bench on the extracted netlist at every corner). The whole-circuit benches
+still simulate the core as a schematic with estimated wire loads, because the
+extracted core's window is wider than the trim covers (``doc/layout.rst``).
+

@@ -3,6 +3,11 @@ Design notes
 
 Each note records a failure met while building the first whole circuit, with
 its cause and its fix. Figures are from the schematic at the corner named.
+The work on corners, mismatch and the drawn core has its own notes: the
+output stage in ``notes_output.rst``, the pulse path and trim in
+``notes_trim.rst``, and the layout in ``notes_layout.rst``. Notes on the
+benches, the logic in the runs and the decoupling are at the end of this
+page.
 
 Departures from the plan
 ------------------------
@@ -236,3 +241,45 @@ driver_voltage at ff_cold
    1.58 V in the whole circuit. A 40 um PMOS that precharges the cascode
    source while the gate is low gave 1.456 V in the block bench at a cost of
    3% of the ss_hot amplitude, and was not kept.
+
+Corners, mismatch and the drawn core
+------------------------------------
+
+Bench loads and feeds
+~~~~~~~~~~~~~~~~~~~~~
+
+Tester meter straight on WMON
+   The 10 pF and 10 Mohm of the meter sat on the pin, and WMON's 34 pF
+   returns to VSSRF, so the RF domain reached the bench ground with no
+   inductance and both RF rails rang near 3.3 GHz for several ns after each
+   pulse. Every pin of every bench now reaches its load through a package
+   feed: 0.5 nH on the logic, TRIM, PRBS_EN and WMON pins, and 0.2 nH from the
+   pad to the 50 ohm load on OUT, which ``v(out)`` reads.
+
+Corner parameters overridden by a deck's defaults
+   ``board.spice`` keeps defaults for its feeds (``lwmon``, ``lout``) so that a
+   deck runs by hand, and a command bench composed its deck with the corner
+   header first, so the defaults won and ``--at lwmon=1n`` changed nothing.
+   ``bench.compose`` now repeats the header's ``.param`` lines after the body.
+
+Logic in the runs
+~~~~~~~~~~~~~~~~~
+
+Idle PRBS9 register in every whole-circuit run
+   Nine idle flip-flops tripled the run time of each whole-circuit transient.
+   The register is now its own leaf (``prbs9``), and the benches that hold
+   PRBS_EN low include ``spice/prbs9_idle.spice`` in its place, which ties its
+   output to the level it holds after reset. The top level is the same for
+   every bench. The ``prbs`` bench keeps the register as transistors, sends
+   its first 20 bits at 100 MHz and checks them on OUT against the reference
+   sequence.
+
+Decoupling
+~~~~~~~~~~
+
+MIM decoupling larger than a whole die
+   The four decoupling sections were 99 cap_cmim units of 75 x 75 um. They are
+   now thin-oxide MOS capacitors of the same values, NMOS on the RF domain and
+   PMOS in their own n-well on the core domain, with the damping resistors
+   kept. The 17 pF between VSS and VSSRF stays MIM, because nothing biases a
+   MOS capacitor between two grounds.

@@ -8,7 +8,9 @@ and S2. Once the first whole circuit changed the architecture (a two-stage
 buffer, output tapers in the delay cells, the WMON test pin), the changed plan
 in ``architecture.rst`` was reviewed again by a reviewer who saw only the
 specification and that document, working by hand calculation (C1 to C8). The
-table keeps each case, its severity, what was done, and the bench or run that
+first whole circuit was then read as netlists and waveforms from its sign-off
+run and its repairs checked by hand calculation against the specification
+(V1 to V8). The table keeps each case, its severity, what was done, and the bench or run that
 covers it now. Where nothing covers a case yet, the entry says so, and the
 case is on the pending list (``signoff/pending``).
 
@@ -192,3 +194,84 @@ case is on the pending list (``signoff/pending``).
        so a CI run takes 106 core-minutes (16 minutes on 8 cores), within the
        120 core-minute budget but with little to spare.
      - Every bench prints ``transients`` and ``core_minutes``.
+   * - V1
+     - The tester's 10 pF and 10 Mohm sat straight on WMON, whose 34 pF
+       returns to VSSRF, so both RF rails rang near 3.3 GHz for several ns
+       after each pulse (VDDRF +/-0.15 V, VSSRF +/-0.1 V at tt).
+     - Lowers Vpp 6 to 9%, narrows the ff_cold band to 3.93 GHz
+     - Every pin of every bench reaches its load through a package feed,
+       0.5 nH on WMON (``benches/board.spice``).
+     - Bench ``pulse`` at tt with 0.5 nH and 1 nH on WMON (``--at
+       lwmon=0.5n,1n``, schematic): after the pulse the rail VDDRF - VSSRF
+       moves by at most 1.2 and 1.4 mV, VSSRF and the driver gate by 5.3 and
+       6.3 mV, and Vpp is the same to 0.1 mV.
+   * - V2
+     - The fitted filter had a 4 GHz hump, a 5 GHz dip at -8 dB and a second
+       passband near 18 to 20 GHz only 3 dB down, where the mask margin's
+       worst frequency lay.
+     - Degrades spectrum and band
+     - The filter is the current-driven third-order Bessel prototype in
+       modified ladder form inside 0.4 to 1.5 nH, with the drain node taken
+       out of Cp1 (``doc/filter.rst``).
+     - Block bench ``block_filter_ac`` at the four corners (0 dB ripple, 35 to
+       38 dB down at 1.61 GHz, 25 to 28 dB at 20 GHz), and rows ``bandwidth``
+       and ``spectrum`` at every corner.
+   * - V3
+     - The drain bottomed out and rang to 2.05 V at tt and 2.5 V at ff_cold,
+       and with the cascode's bulk on VSSRF its drain-bulk voltage exceeded
+       the kit's 1.6 V at every corner, which the stress row did not count.
+     - Reliability at every corner, and Vpp set by the drain's range
+     - The cascode and a 40u lift from VDDRF to MID sit in an isolated p-well
+       with their bulk on MID, the switch is 116u, and the stress row counts
+       every terminal pair with the bulk. The spread of drive current from
+       ss_hot to ff_cold is 2.47, not 2, and the compression at ff_cold is
+       shown harmless to band, spectrum and stress (``doc/drain_budget.rst``).
+     - Row ``driver_voltage`` at every corner (bulk included), and the
+       per-corner table of ``doc/drain_budget.rst`` from bench ``pulse``.
+   * - V4
+     - The skew window followed the rppd sheet while the gate and buffer
+       follow MOS speed, so at ss_hot codes 0 to 4 gave no pulse (30.8 ps
+       step) and the tester kept 83.7 ps.
+     - Blocks pulse_width and trim_step
+     - The delay cells' loads are full-drive PMOS, the OUTN taper, the edge
+       gate and the buffer are stronger, the DAC steps are finer at the
+       bottom, and the trim stimulus holds CLK high until the cells settle
+       (``doc/notes_trim.rst``).
+     - Rows ``pulse_width``, ``pulse_width_mismatch``, ``trim_monotonic`` and
+       ``trim_step`` at every corner; the crossings in
+       ``doc/crossings.rst``. At ss MOS with bcs passives codes 0 to 2 still
+       give no pulse (step 22.3 ps), listed under ``corner_crossings``.
+   * - V5
+     - The idle PRBS9 register tripled every whole-circuit transient, and CI
+       took 125 core-minutes against a budget of 120.
+     - Degrades CI time
+     - The register is its own leaf, left out of every run that holds
+       PRBS_EN low (``spice/prbs9_idle.spice``), and bench ``prbs`` keeps it
+       as transistors for 20 clocks at tt.
+     - Row ``prbs_function`` and the planted fault ``fault_circuit``, and each
+       bench's ``core_minutes``.
+   * - V6
+     - The decoupling was 0.57 mm2 of MIM, more than the reference design's
+       whole die.
+     - Area
+     - The four damped and undamped sections are thin-oxide MOS capacitors of
+       the same values (0.067 mm2 of gate, ``make area``), sized against the
+       charge per pulse of bench ``pulse`` (5.7 pC from VDDRF and 7.3 pC from
+       VDD at tt). The 17 pF between the grounds stays MIM.
+     - Rows ``spectrum`` (the supply loop's lines) and ``pulse.droop_pct`` at
+       every corner.
+   * - V7
+     - The monitor's series rppd was 50 kohm in one document and 10 kohm in
+       the schematic, and a test asserted a wall-clock limit.
+     - Minor
+     - Each figure is given once, in ``doc/architecture.rst``, and the test
+       bounds the slow Fourier sum by a count of frequencies; ``make
+       benchmark`` measures the speed.
+     - ``tests/test_measure.py``.
+   * - V8
+     - The block benches had not been rerun at the corner crossings on the
+       final sizes.
+     - Unknown margin at the crossings
+     - Each block bench and the trim and pulse benches ran once at five
+       crossings on the final sizes.
+     - ``doc/crossings.rst``, with each miss kept on the pending list.

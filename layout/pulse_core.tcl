@@ -93,6 +93,21 @@ proc begin_block {name nets {widths {}}} {
     set blk(rail_h) 0.6
     set blk(rail_top_metal) 1
     set blk(trunks) {}
+    set blk(local) {}
+    set blk(pocket) {}
+}
+
+# a net with no track, joined only where its terminals line up
+proc local_net {net} {
+    global blk
+    lappend blk(local) $net
+}
+
+# an isolated p-well of its own inside the deep n-well, tied to net and
+# holding the listed devices
+proc pocket {net devices} {
+    global blk
+    set blk(pocket) [list $net $devices]
 }
 
 # a net whose track is a TopMetal1 trunk of this width
@@ -105,10 +120,12 @@ proc trunk {net width} {
 # Options: -x sets the start, or @NAME lines it up with device NAME;
 # -dstep and -sstep tap the drains and sources every so many finger
 # pairs, from finger -doff and -soff; -above NAME stacks the rows on NAME,
-# shifted right by -xoff um; -gshift moves the gate tap out by that many um.
+# shifted right by -xoff um and raised by -gap um; -gshift moves the gate
+# tap out by that many um; -tie 1 puts a ptap under every source bus.
 proc mos {name type w l ng rows d gate s args} {
-    global blk
-    set opts [dict create -x {} -dstep 0 -sstep 0 -doff 1 -soff {} -gshift 0 -above {} -xoff 0]
+    global blk row_gap
+    set opts [dict create -x {} -dstep 0 -sstep 0 -doff 1 -soff {} -gshift 0 -above {} -xoff 0 \
+                  -gap $row_gap -tie 0]
     foreach {k v} $args {dict set opts $k $v}
     lappend blk(devices) [list mos $name $type $w $l $ng $rows $d $gate $s $opts]
 }
@@ -186,7 +203,7 @@ proc place_mos {dev base cursor} {
     if {$below ne ""} {
         lassign $blk(placed_$below) x0 base
         set x0 [expr {$x0 + [dict get $opts -xoff]}]
-        set base [expr {$base + $row_gap}]
+        set base [expr {$base + [dict get $opts -gap]}]
     }
     set rail_bottom [lindex $blk(rails) 0]
     set rail_top [lindex $blk(rails) 1]
@@ -259,6 +276,17 @@ proc place_mos {dev base cursor} {
 
         # join the sources on a bus beside the row
         draw m1 [expr {$xleft - 0.13}] $by1 [expr {$xs + 0.2}] $by2
+        set bottom $by1
+
+        # Hang the tie from the bottom of the bus, to keep its pSD 0.3 um
+        # from the gates (pSD.j).
+        if {[dict get $opts -tie]} {
+            set bottom [expr {$by1 - 0.25}]
+            draw m1 [expr {$xleft - 0.13}] $bottom [expr {$xs + 0.2}] $by2
+            draw ptap [expr {$xleft - 0.13}] $bottom [expr {$xs + 0.2}] [expr {$by2 - 0.15}]
+            draw ptapc [expr {$xleft + 0.02}] [expr {$bottom + 0.05}] [expr {$xs + 0.05}] [expr {$by2 - 0.2}]
+        }
+        if {$r == 0} {set bottom_y $bottom}
         set first_odd {}
         for {set k 0} {$k <= $nf} {incr k} {
             set xk [expr {$xleft + $k * $pitch}]
@@ -322,6 +350,9 @@ proc place_mos {dev base cursor} {
     set top [expr {$type eq "n" ? $base + $bus_w + 0.3 + $rows * $row_pitch - $row_gap : \
                    $base + $rows * $row_pitch - $row_gap}]
     set blk(placed_$name) [list $x0 $top]
+    set cell_x1 [expr {$xleft - ($col0 - $ox)}]
+    set cell_x2 [expr {$cell_x1 + [lindex $bb 2] - [lindex $bb 0]}]
+    set blk(extent_$name) [list $cell_x1 $bottom_y $cell_x2 $top]
     set next [expr {$xs + 1.0}]
     if {$below ne ""} {set next [expr {max($next, $cursor)}]}
     return [list $next $top]
@@ -393,9 +424,10 @@ proc end_block {} {
     set xmax 0
     set ties {}
     if {$blk(dnwell)} {
-        lappend ties 0.6
+        lappend ties [list 0.6 {}]
         set cursor 1.6
     }
+    set pocket_devices [lindex $blk(pocket) 1]
     foreach dev $blk(devices) {
         if {[lindex $dev 2] ne "n"} continue
         if {[lindex $dev 0] eq "mos"} {
@@ -406,16 +438,21 @@ proc end_block {} {
         set ntop [expr {max($ntop, $top)}]
 
         # keep every n+ diffusion of an isolated p-well near a tie (LU.b)
-        if {$blk(dnwell) && [dict get [lindex $dev end] -above] eq ""} {
-            lappend ties [expr {$cursor + 0.2}]
+        # A pocket's devices carry their own ties, and a device under a
+        # pocket gets a tie no higher than itself.
+        set name [lindex $dev 1]
+        if {$blk(dnwell) && [dict get [lindex $dev end] -above] eq "" && $name ni $pocket_devices} {
+            lappend ties [list [expr {$cursor + 0.2}] $top]
             set cursor [expr {$cursor + 2.0}]
         }
         set xmax [expr {max($xmax, $cursor)}]
     }
-    foreach x $ties {
-        draw ptap [expr {$x - 0.3}] 0.3 [expr {$x + 0.3}] [expr {$ntop - 0.1}]
-        draw ptapc [expr {$x - 0.15}] 0.45 [expr {$x + 0.15}] [expr {$ntop - 0.25}]
-        draw m1 [expr {$x - 0.25}] 0.3 [expr {$x + 0.25}] [expr {$ntop - 0.2}]
+    foreach tie $ties {
+        lassign $tie x y2
+        if {$y2 eq "" || [llength $pocket_devices] == 0} {set y2 $ntop}
+        draw ptap [expr {$x - 0.3}] 0.3 [expr {$x + 0.3}] [expr {$y2 - 0.1}]
+        draw ptapc [expr {$x - 0.15}] [expr {$rail_height + 0.1}] [expr {$x + 0.15}] [expr {$y2 - 0.25}]
+        draw m1 [expr {$x - 0.25}] 0.3 [expr {$x + 0.25}] [expr {$y2 - 0.2}]
     }
 
     # lay out the channel
@@ -507,6 +544,34 @@ proc end_block {} {
         draw m1 -2.65 [expr {$ytap + 0.05}] [expr {$xmax + 2.65}] [expr {$ytap + $rail_height - 0.05}]
     }
 
+    # wall off the pocket with n-well: a strip under its devices and one on
+    # its left, closed by the outer ring on the right and the PMOS n-well above
+    if {[llength $pocket_devices] > 0} {
+        set px1 1e9
+        set py1 1e9
+        set below_top 0
+        foreach name $pocket_devices {
+            lassign $blk(extent_$name) x1 y1 x2 y2
+            set px1 [expr {min($px1, $x1)}]
+            set py1 [expr {min($py1, $y1)}]
+        }
+        foreach dev $blk(devices) {
+            set name [lindex $dev 1]
+            if {[lindex $dev 2] ne "n" || $name in $pocket_devices} continue
+            lassign $blk(extent_$name) x1 y1 x2 y2
+            if {$x2 > $px1} {set below_top [expr {max($below_top, $y2)}]}
+        }
+        set strip_top [expr {$py1 - 0.45}]
+        set strip_bottom [expr {$strip_top - 0.8}]
+        if {$strip_bottom < $below_top + 0.35} {
+            error "$blk(name): no room for the pocket wall under [lindex $pocket_devices 0]"
+        }
+        set wall_x2 [expr {$px1 - 0.4}]
+        draw nwell [expr {$wall_x2 - 0.8}] $strip_bottom [expr {$xmax + 1.4}] $strip_top
+        draw nwell [expr {$wall_x2 - 0.8}] $strip_bottom $wall_x2 [expr {$pbase - 0.8}]
+        set blk(pocket_wall) [list [expr {$wall_x2 - 0.8}] $strip_bottom $wall_x2 $strip_top]
+    }
+
     # tap rails for nets that also have a track
     foreach lk $blk(links) {
         lassign $lk net side x
@@ -527,7 +592,8 @@ proc end_block {} {
     set groups [dict create]
     foreach t $blk(terms) {
         lassign $t side net x y from kind
-        if {![info exists blk(track_$net)] && $net ne $rail_bottom && $net ne $rail_top} {
+        if {![info exists blk(track_$net)] && $net ne $rail_bottom && $net ne $rail_top && \
+                $net ni $blk(local)} {
             error "$blk(name): net $net has no track"
         }
         dict lappend groups "$side $net $x" [list $y $from $kind]
@@ -536,11 +602,15 @@ proc end_block {} {
         lassign $key side net x
         if {[info exists blk(track_$net)]} {
             set yt $blk(track_$net)
+            set ys [list $yt]
+        } elseif {$net in $blk(local)} {
+            set yt {}
+            set ys {}
         } else {
             # a rail net: run the wire to the rail instead
             set yt [expr {$side eq "n" ? $blk(rail_bottom_y) : $blk(rail_top_y)}]
+            set ys [list $yt]
         }
-        set ys [list $yt]
         set w [net_width $net]
         set wd [expr {min(max($w, 0.3), 1.0)}]
         foreach p $points {
@@ -566,11 +636,13 @@ proc end_block {} {
         } elseif {$side eq "n"} {
             claim_wire n $net $x $wc $y1 $y2
             draw m3 [expr {$x - $wd/2}] $y1 [expr {$x + $wd/2}] $y2
-            via_stack $x $yt [expr {min($lo, 3)}] [expr {max($lo, 3)}] [expr {max($via_pad, $wd)}]
+            if {$yt ne ""} {
+                via_stack $x $yt [expr {min($lo, 3)}] [expr {max($lo, 3)}] [expr {max($via_pad, $wd)}]
+            }
         } else {
             claim_wire p $net $x $wc $y1 $y2
             draw m5 [expr {$x - $wd/2}] $y1 [expr {$x + $wd/2}] $y2
-            via_stack $x $yt $lo 5 [expr {max($via_pad, $wd)}]
+            if {$yt ne ""} {via_stack $x $yt $lo 5 [expr {max($via_pad, $wd)}]}
         }
         if {[info exists blk(track_$net)]} {lappend span_$net $x}
     }
@@ -702,17 +774,20 @@ set size(edge_gate) [end_block]
 # The driver's switch and cascode rows share one column grid, shifted by a
 # finger, so that each MID wire rises straight from switch drains to cascode
 # sources and each D wire from cascode drains to the trunk.
-begin_block output_stage {D IN INB G MID VDDRF} {INB 0.6 G 1.0 MID 1.0 VSSRF 1.0 D 1.0}
+begin_block output_stage {D IN INB G VDDRF} {INB 0.6 G 1.0 MID 1.0 VSSRF 1.0 D 1.0}
 rails VSSRF VDDRF 1 2.0 6
 trunk D 6.0
+local_net MID
+pocket MID {driver_M2 driver_M3}
 pin IN L
 pin D R
 pin G R
-#   name        type  W    L    ng   rows  d    g     s
-mos buffer_M2   n     60   0.13 30   1     INB  IN    VSSRF -dstep 5
-mos buffer_M4   n     120  0.13 60   2     G    INB   VSSRF -dstep 5 -sstep 5
-mos driver_M1   n     280  0.13 140  4     MID  G     VSSRF -dstep 3 -sstep 3 -soff 4
-mos driver_M2   n     560  0.13 280  8     D    VDDRF MID   -dstep 3 -doff 3 -sstep 3 -soff 0 -above driver_M1 -xoff 0.51 -gshift 1.7
+#   name        type  W    L    ng   rows  d     g     s
+mos buffer_M2   n     60   0.13 30   1     INB   IN    VSSRF -dstep 5
+mos buffer_M4   n     120  0.13 60   2     G     INB   VSSRF -dstep 5 -sstep 5
+mos driver_M1   n     116  0.13 58   1     MID   G     VSSRF -dstep 3
+mos driver_M2   n     560  0.13 280  5     D     VDDRF MID   -dstep 3 -doff 3 -sstep 3 -soff 0 -above driver_M1 -xoff 0.51 -gshift 1.7 -gap 1.9 -tie 1
+mos driver_M3   n     40   0.13 20   1     VDDRF D     MID   -dstep 3 -doff 1 -sstep 3 -soff 0 -above driver_M2 -gshift 3.0 -tie 1
 mos buffer_M1   p     100  0.13 50   1     INB  IN    VDDRF -dstep 5
 mos buffer_M3   p     260  0.13 130  2     G    INB   VDDRF -dstep 5 -sstep 5
 rail_link VDDRF p end

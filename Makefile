@@ -15,7 +15,7 @@ BENCH ?= trim
 CORNER ?= tt
 SIGNOFF_RUN := build/signoff/biedgepulser
 
-.PHONY: all venv netlist sim block demo plots area benchmark signoff test clean layout layout-plot
+.PHONY: all venv netlist sim block demo plots area benchmark signoff test clean layout layout-plot pex
 
 all: netlist
 
@@ -61,6 +61,16 @@ build/layout/pulse_core.gds: layout/pulse_core.tcl layout/extblock.py
 	@grep -E "routes A and B" build/layout.log
 	@test -f build/layout/pulse_core.gds || { tail -20 build/layout.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py build/layout/pulse_core.gds
+
+# extract the drawn core with its parallel fingers merged, for simulation
+pex: build/pex/pulse_core.spice
+
+build/pex/pulse_core.spice: build/layout/pulse_core.gds layout/extract.tcl layout/fold_fingers.py
+	@rm -rf build/pex
+	@mkdir -p build/pex
+	LAYOUT_OUT=build/layout PEX_OUT=build/pex/magic.spice magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  layout/extract.tcl > build/pex/extract.log 2>&1 || { tail -20 build/pex/extract.log; exit 1; }
+	$(PYTHON_EXE) layout/fold_fingers.py build/pex/magic.spice $@
 
 # picture of the core for the documents
 layout-plot: layout

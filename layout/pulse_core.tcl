@@ -18,7 +18,10 @@ proc grid {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]
 }
 
+set dry 0
+
 proc draw {layer x1 y1 x2 y2} {
+    if {$::dry} return
     box values [grid [expr {min($x1,$x2)}]] [grid [expr {min($y1,$y2)}]] \
         [grid [expr {max($x1,$x2)}]] [grid [expr {max($y1,$y2)}]]
     paint $layer
@@ -95,6 +98,43 @@ proc begin_block {name nets {widths {}}} {
     set blk(trunks) {}
     set blk(local) {}
     set blk(pocket) {}
+    set blk(pack) 0
+}
+
+# share channel levels between nets whose tracks do not overlap; the
+# guarded nets keep the levels next to them free over their length
+proc pack_tracks {guarded} {
+    global blk
+    set blk(pack) 1
+    set blk(guarded) $guarded
+}
+
+# give each net the lowest channel level that its track fits, in list order
+proc assign_levels {spans} {
+    global blk
+    set levels {}
+    set items $blk(nets)
+    set count [llength $items]
+    for {set i 0} {$i < $count} {incr i} {
+        set net [lindex $items $i]
+        if {$net eq "-" || ![dict exists $spans $net]} continue
+        lassign [dict get $spans $net] x1 x2
+        set x1 [expr {$x1 - 0.8}]
+        set x2 [expr {$x2 + 0.8}]
+        set guard [expr {$net in $blk(guarded)}]
+        for {set level 0} {1} {incr level} {
+            set free 1
+            foreach placed $levels {
+                lassign $placed other olevel ox1 ox2 oguard
+                if {$ox2 < $x1 || $ox1 > $x2} continue
+                set reach [expr {($guard || $oguard) ? 1 : 0}]
+                if {abs($olevel - $level) <= $reach} {set free 0; break}
+            }
+            if {$free} break
+        }
+        lappend levels [list $net $level $x1 $x2 $guard]
+    }
+    return $levels
 }
 
 # a net with no track, joined only where its terminals line up
@@ -256,7 +296,7 @@ proc place_mos {dev base cursor} {
         }
         set cell_x [grid [expr {$xleft - ($col0 - $ox)}]]
         box values $cell_x [grid $cell_y] $cell_x [grid $cell_y]
-        magic::gencell $gen ${name}_$r {*}$parms
+        if {!$::dry} {magic::gencell $gen ${name}_$r {*}$parms}
         set ty [expr {$cell_y - $oy}]
         set c1 [expr {$cy1 + $ty}]
         set c2 [expr {$cy2 + $ty}]
@@ -372,6 +412,10 @@ proc place_res {dev base cursor} {
     lassign [box values] ix1 iy1 ix2 iy2
     set pads [layer_box $cell pc]
     set cbox [layer_box $cell *]
+    if {$::dry} {
+        select cell $name
+        delete
+    }
 
     # segment centres and pad rows from the contact pads
     set step [expr {$nx > 1 ? ([lindex $pads 2] - [lindex $pads 0] - 0.36) / ($nx - 1) : 0}]
@@ -412,77 +456,128 @@ proc place_res {dev base cursor} {
 proc end_block {} {
     global blk track_space via_pad
     set rail_height $blk(rail_h)
-    set blk(terms) {}
-    set blk(busjoins) {}
     set rail_bottom [lindex $blk(rails) 0]
     set rail_top [lindex $blk(rails) 1]
     set nbase [expr {$rail_height + 0.45}]
 
-    # place the NMOS row
-    set cursor 0.6
-    set ntop $nbase
-    set xmax 0
-    set ties {}
-    if {$blk(dnwell)} {
-        lappend ties [list 0.6 {}]
-        set cursor 1.6
-    }
-    set pocket_devices [lindex $blk(pocket) 1]
-    foreach dev $blk(devices) {
-        if {[lindex $dev 2] ne "n"} continue
-        if {[lindex $dev 0] eq "mos"} {
-            lassign [place_mos $dev $nbase $cursor] cursor top
+    # A packed channel needs the x span of every net first, so the rows are
+    # placed once without drawing to learn them.
+    set passes [expr {$blk(pack) ? {spans packed} : {listed}}]
+    foreach pass $passes {
+    set ::dry [expr {$pass eq "spans"}]
+    set blk(terms) {}
+    set blk(busjoins) {}
+        # place the NMOS row
+        set cursor 0.6
+        set ntop $nbase
+        set xmax 0
+        set ties {}
+        if {$blk(dnwell)} {
+            lappend ties [list 0.6 {}]
+            set cursor 1.6
+        }
+        set pocket_devices [lindex $blk(pocket) 1]
+        foreach dev $blk(devices) {
+            if {[lindex $dev 2] ne "n"} continue
+            if {[lindex $dev 0] eq "mos"} {
+                lassign [place_mos $dev $nbase $cursor] cursor top
+            } else {
+                lassign [place_res $dev $nbase $cursor] cursor top
+            }
+            set ntop [expr {max($ntop, $top)}]
+
+            # keep every n+ diffusion of an isolated p-well near a tie (LU.b)
+            # A pocket's devices carry their own ties, and a device under a
+            # pocket gets a tie no higher than itself.
+            set name [lindex $dev 1]
+            if {$blk(dnwell) && [dict get [lindex $dev end] -above] eq "" && $name ni $pocket_devices} {
+                lappend ties [list [expr {$cursor + 0.2}] $top]
+                set cursor [expr {$cursor + 2.0}]
+            }
+            set xmax [expr {max($xmax, $cursor)}]
+        }
+        foreach tie $ties {
+            lassign $tie x y2
+            if {$y2 eq "" || [llength $pocket_devices] == 0} {set y2 $ntop}
+            draw ptap [expr {$x - 0.3}] 0.3 [expr {$x + 0.3}] [expr {$y2 - 0.1}]
+            draw ptapc [expr {$x - 0.15}] [expr {$rail_height + 0.1}] [expr {$x + 0.15}] [expr {$y2 - 0.25}]
+            draw m1 [expr {$x - 0.25}] 0.3 [expr {$x + 0.25}] [expr {$y2 - 0.2}]
+        }
+
+        # lay out the channel
+        set y [expr {$ntop + 1.0}]
+        if {$pass eq "packed"} {
+            set heights {}
+            foreach entry $levels {
+                lassign $entry net level
+                set old [expr {[dict exists $heights $level] ? [dict get $heights $level] : 0.4}]
+                dict set heights $level [expr {max($old, [net_width $net])}]
+            }
+            set top_level [tcl::mathfunc::max {*}[dict keys $heights]]
+            for {set level 0} {$level <= $top_level} {incr level} {
+                set h [expr {[dict exists $heights $level] ? [dict get $heights $level] : 0.4}]
+                set level_y($level) [expr {$y + $h / 2.0}]
+                set y [expr {$y + $h + $track_space}]
+            }
+            foreach entry $levels {
+                lassign $entry net level
+                set blk(track_$net) $level_y($level)
+            }
         } else {
-            lassign [place_res $dev $nbase $cursor] cursor top
+            foreach net $blk(nets) {
+                if {$net eq "-"} {
+                    set y [expr {$y + 1.0}]
+                    continue
+                }
+                set wt [net_width $net]
+                set blk(track_$net) [expr {$y + $wt / 2.0}]
+                set y [expr {$y + $wt + $track_space}]
+            }
         }
-        set ntop [expr {max($ntop, $top)}]
+        set pbase [expr {$y + 0.8}]
 
-        # keep every n+ diffusion of an isolated p-well near a tie (LU.b)
-        # A pocket's devices carry their own ties, and a device under a
-        # pocket gets a tie no higher than itself.
-        set name [lindex $dev 1]
-        if {$blk(dnwell) && [dict get [lindex $dev end] -above] eq "" && $name ni $pocket_devices} {
-            lappend ties [list [expr {$cursor + 0.2}] $top]
-            set cursor [expr {$cursor + 2.0}]
+        # place the PMOS row
+        set cursor 0.6
+        set ptop $pbase
+        foreach dev $blk(devices) {
+            if {[lindex $dev 2] ne "p"} continue
+            lassign [place_mos $dev $pbase $cursor] cursor top
+            set ptop [expr {max($ptop, $top)}]
+            set xmax [expr {max($xmax, $cursor)}]
         }
-        set xmax [expr {max($xmax, $cursor)}]
-    }
-    foreach tie $ties {
-        lassign $tie x y2
-        if {$y2 eq "" || [llength $pocket_devices] == 0} {set y2 $ntop}
-        draw ptap [expr {$x - 0.3}] 0.3 [expr {$x + 0.3}] [expr {$y2 - 0.1}]
-        draw ptapc [expr {$x - 0.15}] [expr {$rail_height + 0.1}] [expr {$x + 0.15}] [expr {$y2 - 0.25}]
-        draw m1 [expr {$x - 0.25}] 0.3 [expr {$x + 0.25}] [expr {$y2 - 0.2}]
-    }
-
-    # lay out the channel
-    set y [expr {$ntop + 1.0}]
-    foreach net $blk(nets) {
-        if {$net eq "-"} {
-            set y [expr {$y + 1.0}]
-            continue
+        set xmax [expr {$xmax + 1.0}]
+        set xlink $xmax
+        foreach lk $blk(links) {
+            if {[lindex $lk 2] eq "end"} {set xmax [expr {$xmax + 1.0}]}
         }
-        set wt [net_width $net]
-        set blk(track_$net) [expr {$y + $wt / 2.0}]
-        set y [expr {$y + $wt + $track_space}]
-    }
-    set pbase [expr {$y + 0.8}]
+        set blk(width) $xmax
 
-    # place the PMOS row
-    set cursor 0.6
-    set ptop $pbase
-    foreach dev $blk(devices) {
-        if {[lindex $dev 2] ne "p"} continue
-        lassign [place_mos $dev $pbase $cursor] cursor top
-        set ptop [expr {max($ptop, $top)}]
-        set xmax [expr {max($xmax, $cursor)}]
+    if {$pass eq "spans"} {
+        set spans {}
+        foreach t $blk(terms) {
+            lassign $t side net x
+            dict lappend spans $net $x
+        }
+        foreach pt $blk(ports) {
+            lassign $pt net side
+            dict lappend spans $net [expr {$side eq "L" ? 0 : $xmax}]
+        }
+        set xl $xlink
+        foreach lk $blk(links) {
+            lassign $lk net side x
+            if {$x eq "end"} {
+                set x [expr {$xl - 0.2}]
+                set xl [expr {$xl + 1.0}]
+            }
+            dict lappend spans $net $x
+        }
+        dict for {net xs} $spans {
+            dict set spans $net [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        }
+        set levels [assign_levels $spans]
     }
-    set xmax [expr {$xmax + 1.0}]
-    set xlink $xmax
-    foreach lk $blk(links) {
-        if {[lindex $lk 2] eq "end"} {set xmax [expr {$xmax + 1.0}]}
     }
-    set blk(width) $xmax
+    set ::dry 0
 
     # draw the rails with their taps
     draw ptap 0.2 0.1 [expr {$xmax - 0.2}] [expr {$rail_height - 0.1}]
@@ -677,6 +772,16 @@ proc end_block {} {
         box values [grid $xl] [grid $blk(track_$net)] [grid $xl] [grid $blk(track_$net)]
         label $net c [expr {[dict exists $blk(trunks) $net] ? "m6" : "m4"}]
     }
+
+    # name the inner nets, so that the extracted netlist reads like the schematic
+    set port_nets {}
+    foreach pt $blk(ports) {lappend port_nets [lindex $pt 0]}
+    foreach net $blk(nets) {
+        if {$net in $port_nets || [llength [set span_$net]] == 0} continue
+        set xl [tcl::mathfunc::min {*}[set span_$net]]
+        box values [grid $xl] [grid $blk(track_$net)] [grid $xl] [grid $blk(track_$net)]
+        label $net c [expr {[dict exists $blk(trunks) $net] ? "m6" : "m4"}]
+    }
     box values 0.4 [grid $blk(rail_bottom_y)] 0.4 [grid $blk(rail_bottom_y)]
     label $rail_bottom c m1
     box values 0.4 [grid $blk(rail_top_y)] 0.4 [grid $blk(rail_top_y)]
@@ -717,6 +822,7 @@ set size(splitter) [end_block]
 # directions, so each runs between empty slots, and their PMOS loads sit
 # over the input pair to keep both short.
 begin_block delay_cell {INP INN TAIL NREF - XN - VDD - XP - VCTRL SN SP NA NB LN LP DN1 DP1 DN2 DP2 - OUTN - OUTP} {OUTN 1.0}
+pack_tracks {XN XP OUTN}
 rails VSS VDD
 pin INP L
 pin INN L

@@ -480,7 +480,10 @@ proc end_block {} {
         foreach dev $blk(devices) {
             if {[lindex $dev 2] ne "n"} continue
             if {[lindex $dev 0] eq "mos"} {
-                lassign [place_mos $dev $nbase $cursor] cursor top
+                set base $nbase
+                set lift lift_[lindex $dev 1]
+                if {$pass eq "packed" && [info exists blk($lift)]} {set base [expr {$nbase + $blk($lift)}]}
+                lassign [place_mos $dev $base $cursor] cursor top
             } else {
                 lassign [place_res $dev $nbase $cursor] cursor top
             }
@@ -575,6 +578,14 @@ proc end_block {} {
             dict set spans $net [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
         }
         set levels [assign_levels $spans]
+
+        # hang the NMOS devices from the channel, so that their wires to it
+        # are short, and join their sources to the rail below
+        foreach dev $blk(devices) {
+            lassign $dev kind name type
+            if {$kind ne "mos" || $type ne "n" || [dict get [lindex $dev end] -above] ne ""} continue
+            set blk(lift_$name) [expr {$ntop - [lindex $blk(placed_$name) 1]}]
+        }
     }
     }
     set ::dry 0
@@ -763,6 +774,7 @@ proc end_block {} {
         } else {
             draw m4 $x1 [expr {$yt - $w/2}] $x2 [expr {$yt + $w/2}]
         }
+        puts "track $blk(name) $net: x [format %.2f $x1] to [format %.2f $x2], y [format %.2f $yt]"
     }
 
     # label the ports and rails
@@ -830,13 +842,15 @@ pin VCTRL L
 pin OUTP R
 pin OUTN R
 #   name type  W    L    ng rows  d    g     s
-resistor_array R 10 {{VSS VSS 1} {VDD NREF 15} {VDD XN 8} {VDD XP 8} {VSS VSS 1}}
-mos M3   n     2    0.13 2  1     XN   INP   TAIL
-mos M4   n     2    0.13 2  1     XP   INN   TAIL
-mos M7   n     1    0.3  1  1     SN   XN    VSS
-mos M9   n     1    0.3  1  1     SP   XP    VSS
+resistor_array R1 10 {{VSS VSS 1} {VDD NREF 15} {VSS VSS 1}}
 mos M1   n     1    0.5  1  1     NREF NREF  VSS
 mos M2   n     16   0.5  16 1     TAIL NREF  VSS
+resistor_array R2 10 {{VSS VSS 1} {VDD XN 8} {VSS VSS 1}}
+mos M7   n     1    0.3  1  1     SN   XN    VSS
+mos M3   n     2    0.13 2  1     XN   INP   TAIL
+mos M4   n     2    0.13 2  1     XP   INN   TAIL
+mos M9   n     1    0.3  1  1     SP   XP    VSS
+resistor_array R3 10 {{VSS VSS 1} {XP VDD 8} {VSS VSS 1}}
 mos M13  n     2    0.13 1  1     LN   SN    NA
 mos M14  n     2    0.13 1  1     NA   LP    VSS
 mos M17  n     2    0.13 1  1     LP   SP    NB
@@ -847,10 +861,10 @@ mos M23  n     32   0.13 16 1     DN2  DN1   VSS
 mos M25  n     44   0.13 22 1     OUTN DN2   VSS  -dstep 5
 mos M27  n     1    0.13 1  1     DP2  DP1   VSS
 mos M29  n     1    0.13 1  1     OUTP DP2   VSS
+mos M8   p     2    0.3  1  1     SN   XN    VDD  -x @M7
 mos M5   p     0.7  0.35 1  1     XN   VCTRL VDD  -x @M3
-mos M6   p     0.7  0.35 1  1     XP   VCTRL VDD
-mos M8   p     2    0.3  1  1     SN   XN    VDD
-mos M10  p     2    0.3  1  1     SP   XP    VDD
+mos M6   p     0.7  0.35 1  1     XP   VCTRL VDD  -x @M4
+mos M10  p     2    0.3  1  1     SP   XP    VDD  -x @M9
 mos M11  p     2    0.13 1  1     LN   SN    VDD
 mos M12  p     2    0.13 1  1     LN   LP    VDD
 mos M15  p     2    0.13 1  1     LP   SP    VDD

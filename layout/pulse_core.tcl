@@ -61,6 +61,18 @@ proc rail_metal {x1 y1 x2 y2 top} {
     }
 }
 
+# generate a kit device and give its cell a name of its own
+# Magic names a generated cell by a short hash of its parameters and paints a
+# new device into any cell that already has that name, so two devices whose
+# hashes collide would share one cell holding both.
+set generated 0
+proc generate {gen inst args} {
+    magic::gencell $gen $inst {*}$args
+    set cell [instance list celldef $inst]
+    cellname rename $cell ${cell}_[incr ::generated]
+    return ${cell}_$::generated
+}
+
 # bounding box of one layer inside a generated cell
 proc layer_box {cell layer} {
     global blk
@@ -161,11 +173,12 @@ proc trunk {net width} {
 # -dstep and -sstep tap the drains and sources every so many finger
 # pairs, from finger -doff and -soff; -above NAME stacks the rows on NAME,
 # shifted right by -xoff um and raised by -gap um; -gshift moves the gate
-# tap out by that many um; -tie 1 puts a ptap under every source bus.
+# tap out by that many um; -tie 1 puts a ptap under every source bus;
+# -before leaves that many um free before the device.
 proc mos {name type w l ng rows d gate s args} {
     global blk row_gap
     set opts [dict create -x {} -dstep 0 -sstep 0 -doff 1 -soff {} -gshift 0 -above {} -xoff 0 \
-                  -gap $row_gap -tie 0]
+                  -gap $row_gap -tie 0 -before 0]
     foreach {k v} $args {dict set opts $k $v}
     lappend blk(devices) [list mos $name $type $w $l $ng $rows $d $gate $s $opts]
 }
@@ -185,7 +198,8 @@ proc pin {net side} {
     lappend blk(ports) [list $net $side]
 }
 
-# join a rail to the track of its net at x
+# join a rail to the track of its net at x, at the block end (end), or in
+# the free space before a device (@NAME)
 proc rail_link {net side x} {
     global blk
     lappend blk(links) [list $net $side $x]
@@ -233,8 +247,10 @@ proc place_mos {dev base cursor} {
     if {$nf * $rows != $ng} {error "$name: $ng fingers do not split into $rows rows"}
     set wf [expr {double($w) / $ng}]
     set x0 [dict get $opts -x]
+    set before [dict get $opts -before]
     if {$x0 eq ""} {
-        set x0 $cursor
+        set x0 [expr {$cursor + $before}]
+        set blk(gap_$name) [expr {$cursor + $before / 2.0}]
     } elseif {[string index $x0 0] eq "@"} {
         # line up with a device already placed in the other row
         set x0 [expr {max($cursor, [lindex $blk(placed_[string range $x0 1 end]) 0])}]
@@ -261,8 +277,7 @@ proc place_mos {dev base cursor} {
     # generate the first row to learn its geometry
     set inst ${name}_probe
     box values 0 0 0 0
-    magic::gencell $gen $inst {*}$parms
-    set cell [instance list celldef $inst]
+    set cell [generate $gen $inst {*}$parms]
     select cell $inst
     delete
     set cb [layer_box $cell $cont]
@@ -296,7 +311,7 @@ proc place_mos {dev base cursor} {
         }
         set cell_x [grid [expr {$xleft - ($col0 - $ox)}]]
         box values $cell_x [grid $cell_y] $cell_x [grid $cell_y]
-        if {!$::dry} {magic::gencell $gen ${name}_$r {*}$parms}
+        if {!$::dry} {generate $gen ${name}_$r {*}$parms}
         set ty [expr {$cell_y - $oy}]
         set c1 [expr {$cy1 + $ty}]
         set c2 [expr {$cy2 + $ty}]
@@ -406,8 +421,7 @@ proc place_res {dev base cursor} {
     set nx 0
     foreach c $chains {incr nx [lindex $c 2]}
     box values [grid [expr {$x0 + 1.0}]] [grid [expr {$base + 0.7}]] [grid [expr {$x0 + 1.0}]] [grid [expr {$base + 0.7}]]
-    magic::gencell sg13g2::rppd $name w $w l $l nx $nx guard 0 bar 0 vias 0
-    set cell [instance list celldef $name]
+    set cell [generate sg13g2::rppd $name w $w l $l nx $nx guard 0 bar 0 vias 0]
     select cell $name
     lassign [box values] ix1 iy1 ix2 iy2
     set pads [layer_box $cell pc]
@@ -571,6 +585,8 @@ proc end_block {} {
             if {$x eq "end"} {
                 set x [expr {$xl - 0.2}]
                 set xl [expr {$xl + 1.0}]
+            } elseif {[string index $x 0] eq "@"} {
+                set x $blk(gap_[string range $x 1 end])
             }
             dict lappend spans $net $x
         }
@@ -684,6 +700,8 @@ proc end_block {} {
         if {$x eq "end"} {
             set x [expr {$xlink - 0.2}]
             set xlink [expr {$xlink + 1.0}]
+        } elseif {[string index $x 0] eq "@"} {
+            set x $blk(gap_[string range $x 1 end])
         }
         if {$side eq "n"} {
             lappend blk(terms) [list n $net [grid $x] [grid $blk(rail_bottom_y)] 1 r]
@@ -833,7 +851,7 @@ set size(splitter) [end_block]
 # XN and XP set the delay through their capacitance and swing in opposite
 # directions, so each runs between empty slots, and their PMOS loads sit
 # over the input pair to keep both short.
-begin_block delay_cell {INP INN TAIL NREF - XN - VDD - XP - VCTRL SN SP NA NB LN LP DN1 DP1 DN2 DP2 - OUTN - OUTP} {OUTN 1.0}
+begin_block delay_cell {XN XP INP INN TAIL NREF VSS VDD VCTRL SN SP NA NB LN LP DN1 DP1 DN2 DP2 OUTN OUTP} {OUTN 1.0}
 pack_tracks {XN XP OUTN}
 rails VSS VDD
 pin INP L
@@ -841,41 +859,42 @@ pin INN L
 pin VCTRL L
 pin OUTP R
 pin OUTN R
-#   name type  W    L    ng rows  d    g     s
+#   name type  W    L    ng  rows  d    g     s
 resistor_array R1 10 {{VSS VSS 1} {VDD NREF 15} {VSS VSS 1}}
-mos M1   n     1    0.5  1  1     NREF NREF  VSS
-mos M2   n     16   0.5  16 1     TAIL NREF  VSS
-resistor_array R2 10 {{VSS VSS 1} {VDD XN 8} {VSS VSS 1}}
-mos M7   n     1    0.3  1  1     SN   XN    VSS
-mos M3   n     2    0.13 2  1     XN   INP   TAIL
-mos M4   n     2    0.13 2  1     XP   INN   TAIL
-mos M9   n     1    0.3  1  1     SP   XP    VSS
-resistor_array R3 10 {{VSS VSS 1} {XP VDD 8} {VSS VSS 1}}
-mos M13  n     2    0.13 1  1     LN   SN    NA
-mos M14  n     2    0.13 1  1     NA   LP    VSS
-mos M17  n     2    0.13 1  1     LP   SP    NB
-mos M18  n     2    0.13 1  1     NB   LN    VSS
-mos M19  n     2    0.13 1  1     DN1  LP    VSS
-mos M21  n     2    0.13 1  1     DP1  LN    VSS
-mos M23  n     32   0.13 16 1     DN2  DN1   VSS
-mos M25  n     44   0.13 22 1     OUTN DN2   VSS  -dstep 5
-mos M27  n     1    0.13 1  1     DP2  DP1   VSS
-mos M29  n     1    0.13 1  1     OUTP DP2   VSS
-mos M8   p     2    0.3  1  1     SN   XN    VDD  -x @M7
-mos M5   p     0.7  0.35 1  1     XN   VCTRL VDD  -x @M3
-mos M6   p     0.7  0.35 1  1     XP   VCTRL VDD  -x @M4
-mos M10  p     2    0.3  1  1     SP   XP    VDD  -x @M9
-mos M11  p     2    0.13 1  1     LN   SN    VDD
-mos M12  p     2    0.13 1  1     LN   LP    VDD
-mos M15  p     2    0.13 1  1     LP   SP    VDD
-mos M16  p     2    0.13 1  1     LP   LN    VDD
-mos M20  p     8    0.13 4  1     DN1  LP    VDD
-mos M22  p     8    0.13 4  1     DP1  LN    VDD
-mos M24  p     8    0.13 4  1     DN2  DN1   VDD
-mos M26  p     220  0.13 110 2    OUTN DN2   VDD  -dstep 5 -sstep 5
-mos M28  p     2    0.13 1  1     DP2  DP1   VDD
-mos M30  p     2    0.13 1  1     OUTP DP2   VDD
-rail_link VDD p end
+mos M1   n     1    0.5  1   1     NREF NREF  VSS
+mos M2   n     16   0.5  16  1     TAIL NREF  VSS
+mos M7   n     1    0.3  1   1     SN   XN    VSS  -before 1.6
+mos M3   n     2    0.13 2   1     XN   INP   TAIL
+mos M4   n     2    0.13 2   1     XP   INN   TAIL
+mos M9   n     1    0.3  1   1     SP   XP    VSS
+mos M13  n     2    0.13 1   1     LN   SN    NA
+mos M14  n     2    0.13 1   1     NA   LP    VSS
+mos M17  n     2    0.13 1   1     LP   SP    NB
+mos M18  n     2    0.13 1   1     NB   LN    VSS
+mos M19  n     2    0.13 1   1     DN1  LP    VSS
+mos M21  n     2    0.13 1   1     DP1  LN    VSS
+mos M23  n     64   0.13 32  1     DN2  DN1   VSS
+mos M25  n     88   0.13 44  1     OUTN DN2   VSS  -dstep 5
+mos M27  n     1    0.13 1   1     DP2  DP1   VSS
+mos M29  n     1    0.13 1   1     OUTP DP2   VSS
+mos M8   p     2    0.3  1   1     SN   XN    VDD  -x @M7
+mos M31  p     0.8  1.42 1   1     XN   VSS   VDD
+mos M5   p     0.7  0.35 1   1     XN   VCTRL VDD  -x @M3
+mos M6   p     0.7  0.35 1   1     XP   VCTRL VDD  -x @M4
+mos M32  p     0.8  1.42 1   1     XP   VSS   VDD
+mos M10  p     2    0.3  1   1     SP   XP    VDD  -x @M9
+mos M11  p     2    0.13 1   1     LN   SN    VDD
+mos M12  p     2    0.13 1   1     LN   LP    VDD
+mos M15  p     2    0.13 1   1     LP   SP    VDD
+mos M16  p     2    0.13 1   1     LP   LN    VDD
+mos M20  p     12   0.13 6   1     DN1  LP    VDD
+mos M22  p     12   0.13 6   1     DP1  LN    VDD
+mos M24  p     16   0.13 8   1     DN2  DN1   VDD
+mos M26  p     440  0.13 220 4     OUTN DN2   VDD  -dstep 5 -sstep 5
+mos M28  p     2    0.13 1   1     DP2  DP1   VDD
+mos M30  p     2    0.13 1   1     OUTP DP2   VDD
+rail_link VDD p 1.2
+rail_link VSS n @M7
 set size(delay_cell) [end_block]
 
 # edge gate
@@ -885,8 +904,8 @@ pin A L
 pin B L
 pin Y R
 #   name type  W    L    ng rows  d    g     s
-mos M2   n     60   0.13 30 1     Y    B     VSS  -dstep 5
-mos M1   p     140  0.13 70 2     Y    B     A    -dstep 5 -sstep 5
+mos M2   n     120  0.13 60 2     Y    B     VSS  -dstep 5 -sstep 5
+mos M1   p     280  0.13 140 4    Y    B     A    -dstep 5 -sstep 5
 rail_link A p end
 set size(edge_gate) [end_block]
 
@@ -903,13 +922,13 @@ pin IN L
 pin D R
 pin G R
 #   name        type  W    L    ng   rows  d     g     s
-mos buffer_M2   n     60   0.13 30   1     INB   IN    VSSRF -dstep 5
-mos buffer_M4   n     120  0.13 60   2     G     INB   VSSRF -dstep 5 -sstep 5
+mos buffer_M2   n     140  0.13 70   2     INB   IN    VSSRF -dstep 5 -sstep 5
+mos buffer_M4   n     300  0.13 150  5     G     INB   VSSRF -dstep 5 -sstep 5
 mos driver_M1   n     116  0.13 58   1     MID   G     VSSRF -dstep 3
 mos driver_M2   n     560  0.13 280  5     D     VDDRF MID   -dstep 3 -doff 3 -sstep 3 -soff 0 -above driver_M1 -xoff 0.51 -gshift 1.7 -gap 1.9 -tie 1
 mos driver_M3   n     40   0.13 20   1     VDDRF D     MID   -dstep 3 -doff 1 -sstep 3 -soff 0 -above driver_M2 -gshift 3.0 -tie 1
-mos buffer_M1   p     100  0.13 50   1     INB  IN    VDDRF -dstep 5
-mos buffer_M3   p     260  0.13 130  2     G    INB   VDDRF -dstep 5 -sstep 5
+mos buffer_M1   p     240  0.13 120  2     INB  IN    VDDRF -dstep 5 -sstep 5
+mos buffer_M3   p     680  0.13 340  4     G    INB   VDDRF -dstep 5 -sstep 5
 rail_link VDDRF p end
 set size(output_stage) [end_block]
 
@@ -1011,6 +1030,10 @@ set y_dst [at output_stage 0 $out_y IN]
 hwire [expr {$gate_x + $gate_w - 0.3}] [expr {$column_y + 0.5}] $y_src 1.0
 hwire [expr {$column_y - 0.5}] [expr {$out_x + 0.3}] $y_dst 1.0
 vwire $column_y [expr {min($y_src, $y_dst)}] [expr {max($y_src, $y_dst)}] 1.0
+
+# fill the corner between the two Metal4 runs, which can come too close for M4.b
+draw m4 [expr {$column_y - 0.5}] [expr {min($y_src, $y_dst) - 0.5}] [expr {$column_y + 0.5}] \
+    [expr {max($y_src, $y_dst) + 0.5}]
 
 # supply the splitter, the delay pair and the edge gate from two straps in each gap
 set strap_vss [expr {$split_w + 8.0}]

@@ -863,11 +863,11 @@ pin OUTN R
 resistor_array R1 10 {{VSS VSS 1} {VDD NREF 15} {VSS VSS 1}}
 mos M1   n     1    0.5  1   1     NREF NREF  VSS
 mos M2   n     16   0.5  16  1     TAIL NREF  VSS
-mos M7   n     1    0.3  1   1     SN   XN    VSS  -before 1.6
+mos M7   n     1    0.3  1   1     SN   XN    VSS
 mos M3   n     2    0.13 2   1     XN   INP   TAIL
 mos M4   n     2    0.13 2   1     XP   INN   TAIL
 mos M9   n     1    0.3  1   1     SP   XP    VSS
-mos M13  n     2    0.13 1   1     LN   SN    NA
+mos M13  n     2    0.13 1   1     LN   SN    NA   -before 1.6
 mos M14  n     2    0.13 1   1     NA   LP    VSS
 mos M17  n     2    0.13 1   1     LP   SP    NB
 mos M18  n     2    0.13 1   1     NB   LN    VSS
@@ -894,7 +894,7 @@ mos M26  p     440  0.13 220 4     OUTN DN2   VDD  -dstep 5 -sstep 5
 mos M28  p     2    0.13 1   1     DP2  DP1   VDD
 mos M30  p     2    0.13 1   1     OUTP DP2   VDD
 rail_link VDD p 1.2
-rail_link VSS n @M7
+rail_link VSS n @M13
 set size(delay_cell) [end_block]
 
 # edge gate

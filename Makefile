@@ -105,7 +105,7 @@ area: netlist venv
 benchmark: venv
 	$(RUN) PYTHONPATH=python python -m biedgepulser.benchmark
 
-signoff: netlist venv layout
+signoff: netlist venv layout pex
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  $(RUN) signoff run $$config || exit 1; \

@@ -24,131 +24,159 @@ share one block on the right.
      - Size (um)
    * - Splitter
      - splitter
-     - 0, 39.3
+     - 0, 33.0
      - 24.5 x 15.9
    * - Delay cell, tuned (VTUNE, B)
      - delay_cell
      - 36.5, 0
-     - 123.3 x 46.3
+     - 133.1 x 39.9
    * - Delay cell, fixed (VFIX, A)
      - delay_cell
-     - 36.5, 48.3
-     - 123.3 x 46.3
+     - 36.5, 42.0
+     - 133.1 x 39.9
    * - Edge gate
      - edge_gate
-     - 169.8, 49.2
-     - 23.2 x 21.7
+     - 179.6, 26.2
+     - 23.2 x 33.0
    * - Pulse buffer and driver
      - output_stage
-     - 206.0, 3.0
-     - 72.9 x 74.6
+     - 215.8, 3.0
+     - 88.2 x 64.5
 
 Origins are those of each cell's own coordinates in the top cell. The core
-measures 277.9 by 95.7 um.
+measures 303.0 by 83.0 um.
 
 .. image:: plots/pulse_core_layout.png
    :width: 100%
 
-Every block is built the same way. NMOS devices stand in a row on a ptap rail
-at the bottom and PMOS devices in a row under an ntap rail at the top, with a
-routing channel between them that holds one Metal4 track for each net of the
-block. A device's gate leaves at its left end, its sources join on a Metal1
-bus beside the row (or on the rail itself when the source is the rail), and
-its drains join on a Metal2 strap across the fingers. NMOS terminals rise to
-their track on Metal3 and PMOS terminals come down on Metal5, so the two rows
-never share a vertical layer and each net can keep its own track. The script
-stops with an error if two wires of different nets would come closer than the
-rule allows. Blocks are joined in the gaps between them on Metal4 and Metal5,
-and VDD and VSS reach the rails of the splitter, the delay cells and the edge
-gate through Metal2 straps in those gaps.
+Every block is built the same way. NMOS devices stand in a row over a ptap
+rail at the bottom and PMOS devices in a row under an ntap rail at the top,
+with a routing channel between them. A device's gate leaves at its left end,
+its sources join on a Metal1 bus beside the row (or on the rail itself when
+the source is the rail), and its drains join on a Metal2 strap across the
+fingers. Each net of the block runs horizontally on one Metal4 track in the
+channel. NMOS terminals rise to their track on Metal3 and PMOS terminals come
+down on Metal5, so the two rows never share a vertical layer. The script
+stops with an error if two wires of different nets would come closer than
+the rule allows. Blocks are joined in the gaps between them on Metal4 and
+Metal5, and VDD and VSS reach the rails of the splitter, the delay cells and
+the edge gate through Metal2 straps in those gaps.
 
 Each device is one line of the script with its W, L and fingers as in its
 leaf schematic, so a size change is a one-line edit, for example::
 
-   #   name type  W    L    ng rows  d    g    s
-   mos M26  p     220  0.13 110 2    OUTN DN2  VDD  -dstep 5 -sstep 5
+   #   name type  W    L    ng  rows  d    g     s
+   mos M26  p     440  0.13 220 4     OUTN DN2   VDD  -dstep 5 -sstep 5
 
 ``rows`` splits the fingers into stacked rows of the same device, and the
-options choose how often the drain and source straps are tapped.
+options choose how often the drain and source straps are tapped. Each
+generated device gets a cell name of its own, because Magic names generated
+cells by a short hash of their parameters and draws a second device into a
+cell whose name is taken.
 
-Matching
---------
+Delay cells
+-----------
+
+The delay cell is laid out so that XN and XP, whose charge sets the delay,
+stay short. Its channel is packed: nets whose tracks do not overlap share a
+level, which brings the channel down from 27 slots to nine levels. XN, XP and OUTN keep
+the levels on either side free along their length. The NMOS devices hang from
+the channel instead of standing on the rail, because the 10 um segments of
+R1 make the row about 12 um high, and their rail sources join the rail
+through Metal1. The XN devices (M7, M3, with M8, M31 and M5 above them) and
+the XP devices (M4, M9, with M6, M32 and M10 above them) stand side by side
+in the middle of the cell, between the tail source and the latch.
 
 The fixed and the tuned delay cells are the same Magic cell in the same
 orientation, so every device and every wire of one is repeated in the other.
-Each cell's rppd resistors (R1 of 150 um, R2 and R3 of 80 um) are one array of
-33 segments of 10 um, with R2 and R3 side by side and a dummy segment tied to
-VSS at each end of the array. XN and XP swing in opposite directions and set
-the delay through their charge, so each runs between empty track slots, and
-their PMOS loads sit over the input pair.
+R1 (150 um) is one array of 15 segments of 10 um with a dummy segment tied to
+VSS at each end.
 
 The A and B routes to the edge gate are mirror images about the line half way
-between the two cell outputs. Both are 1 um wide and 31.91 um long (printed by
+between the two cell outputs. Both are 1 um wide and 28.74 um long (printed by
 ``make layout``), one vertical Metal5 run in a shared column and two Metal4
 stubs.
 
 Driver straps and current loop
 ------------------------------
 
-The driver's switch (280u, 140 fingers) stands in four rows of 35 fingers, and
-the cascode (560u, 280 fingers) in eight rows right above it on the same column
-grid, shifted by one finger. Each MID riser therefore goes straight up from
-switch drains to cascode sources, and each D riser from cascode drains to the
-D trunk, without leaving the device. The pulse current runs from the VSSRF
-rail up through the switch and the cascode into the D trunk, and the D and
-VSSRF ports are both taken at the driver's end of the block, so the loop is
-about 50 um high and 20 um wide.
+The driver's switch M1 (116u, 58 fingers) stands in one row on the VSSRF
+rail, and the cascode M2 (560u, 280 fingers) in five rows of 56 right above
+it on the same column grid, shifted by one finger. Each MID riser therefore
+goes straight up from switch drains to cascode sources, and each D riser from
+cascode drains to the D trunk, without leaving the device. The lift M3 (40u,
+20 fingers) stands in one row on top of the cascode rows, with its sources on
+the MID risers and its drains between the D risers. The pulse current runs
+from the VSSRF rail up through the switch and the cascode into the D trunk,
+and the D and VSSRF ports are both taken at the driver's end of the block, so
+the loop is about 30 um high and 30 um wide.
 
-The peak drain current is about 57 mA at ff_cold (driver schematic). The kit's
-limits ("SG13G2 Process Specification", Section 2.15, 11 years at 105 C) are
-1 mA/um for Metal1, 2 mA/um for Metal2 to Metal5, 15 mA/um for TopMetal1,
-0.3 mA per contact and 0.4 mA per via.
+The peak drive current is 59.7 mA at ff_cold (``pulse`` bench, schematic,
+from ``doc/drain_budget.rst``). The kit's limits ("SG13G2 Process
+Specification", Section 2.15, 11 years at 105 C) are 1 mA/um for Metal1,
+2 mA/um for Metal2 to Metal5, 15 mA/um for TopMetal1, 0.3 mA per contact and
+0.4 mA per via.
 
 .. list-table::
    :header-rows: 1
 
    * - Path
      - Drawn, with its limit
-     - Current at 57 mA peak
+     - Current at 59.7 mA peak
    * - D trunk
      - TopMetal1, 6 um, 90 mA
-     - 57 mA
+     - 59.7 mA
    * - VSSRF and VDDRF rails
      - TopMetal1, 6 um, over Metal1 to Metal5 of 1.9 um, 90 mA
-     - 57 mA
+     - 59.7 mA
+   * - Switch sources to the VSSRF rail
+     - Metal1 over the whole row, 29 um, 29 mA
+     - 59.7 mA over 58 columns
    * - Contacts of a switch finger
-     - about 5, 0.3 mA each
-     - 0.41 mA
-   * - Drain straps, between taps
+     - about 5, 1.5 mA
+     - 1.03 mA
+   * - Switch drain strap, between taps
      - Metal2, 1.4 um, 2.8 mA
-     - 1.2 mA
-   * - MID and D risers, six of each
+     - 2.1 mA
+   * - MID risers, ten
      - Metal3, 1 um, 2 mA
-     - 9.5 mA
+     - 6.0 mA
+   * - D risers, nine
+     - Metal3, 1 um, 2 mA
+     - 6.6 mA
    * - Via stacks from the D risers to the trunk
      - four Via3 and Via4 cuts and one TopVia1, 1.4 mA
-     - 9.5 mA
-   * - VSSRF risers of the upper switch rows
-     - Metal3, 1 um, 2 mA
-     - 7.1 mA
-   * - Source buses of the upper rows, between taps
-     - Metal1, 0.4 um, 0.4 mA
-     - 0.6 to 1.2 mA
+     - 6.6 mA
+   * - Cascode source buses, between taps
+     - Metal1, 0.65 um, 0.65 mA
+     - up to 0.9 mA
 
-The trunks, rails, contacts and drain straps carry the peak current within
-the kit's limit. The risers, their vias to the trunk and the source buses
-carry up to 6.8 times their limit at the peak. The pulse lasts 75 ps in every 10 ns at 100 MHz, so each
-carries on average at most a twentieth of its limit, and the limits are
-stated for DC. The risers and buses therefore meet the kit's rule as an
-average only, and a driver meant to meet it at the peak needs wider risers on
-Metal3 to Metal5 in parallel, which the column pitch of 3.06 um between taps
-does not allow.
+The trunks, rails, switch sources, contacts and drain straps carry the peak
+current within the kit's limit. The risers, their vias to the trunk and the
+cascode source buses carry up to 4.7 times their limit at the peak. The pulse
+lasts 75 ps in every 10 ns at 100 MHz, so each carries on average at most a
+twentieth of its limit, and the limits are stated for DC. They therefore meet
+the kit's rule as an average only. A driver meant to meet it at the peak needs
+wider risers on Metal3 to Metal5 in parallel, which the column pitch of
+3.06 um between taps does not allow.
 
-The NMOS of the buffer and the driver stand in one isolated p-well on VSSRF: a
+Isolated wells
+--------------
+
+The NMOS of the buffer and the switch stand in an isolated p-well on VSSRF: a
 deep n-well (nBuLay) closed by an n-well ring on three sides and by the buffer
 PMOS n-well on the fourth, all on VDDRF. The VSS and VSSRF grounds therefore
-meet nowhere in the substrate. Latch-up ties (LU.b) stand between the devices
-of that well.
+meet nowhere in the substrate. Latch-up ties stand between the devices of that
+well.
+
+The cascode and the lift stand in a second p-well of their own over the same
+nBuLay, tied to MID. An n-well strip 0.8 um wide runs between the switch row
+and the lowest cascode row, a second one runs up their left side to the PMOS
+n-well, and the outer ring closes the right side, so no terminal pair of M2
+or M3 sees more than its drain-source voltage. The MID and D risers cross the
+strip on Metal3. Each cascode and lift row has a ptap hung from its MID
+source bus, 0.3 um clear of the gates (pSD.j), which ties the well to MID
+along every row.
 
 Build and checks
 ----------------
@@ -160,11 +188,23 @@ You draw the core with::
 which runs Magic in batch with the kit's rc file and writes
 ``build/layout/pulse_core.mag`` and ``build/layout/pulse_core.gds``.
 Magic writes no EXTBlock around rppd, so ``layout/extblock.py`` adds it to the
-GDS. ``make layout-plot`` draws ``doc/plots/pulse_core_layout.png``.
+GDS. ``build/layout.log`` lists the track of every net. ``make layout-plot``
+draws ``doc/plots/pulse_core_layout.png``.
 
-The core is checked alone by ``signoff run signoff/pulse_core.toml``, and
-``signoff extract signoff/pulse_core.toml pulse_core`` writes the extracted
-netlist to ``build/extracted/pulse_core.spice`` (capacitance only).
+You extract the core for simulation with::
+
+   make pex
+
+which runs ``layout/extract.tcl``: Magic flattens the core, extracts
+capacitance only, and writes it with ``ext2spice merge conservative``, which
+joins parallel fingers into one device with a count. ``layout/fold_fingers.py``
+turns each count into the kit's ng fingers (W, areas and perimeters become
+totals) and ties each node that only capacitors reach, the rppd bodies, to VSS
+through 1e15 ohm so that ngspice finds an operating point. The netlist,
+``build/pex/pulse_core.spice``, is the ``extracted`` key of pulse_core in
+``signoff/pulse_core.toml``. It holds 85 MOS devices and the full 1,577 fF of
+wiring that Magic finds, against 1,972 MOS fingers as separate devices in
+Magic's unmerged netlist.
 
 .. list-table::
    :header-rows: 1
@@ -176,16 +216,16 @@ netlist to ``build/extracted/pulse_core.spice`` (capacitance only).
      - 0 errors
      - ``signoff run signoff/pulse_core.toml``
    * - LVS, Magic and netgen
-     - match, 86 devices and 9 ports, in port order
+     - match, in port order
+     - same run
+   * - pex, the merged netlist against the schematic
+     - match, with all of Magic's wiring capacitance
      - same run
    * - Area (pulse_core.area_um2)
-     - 26,588 um2
-     - same run
-   * - Wiring capacitance (pulse_core.wiring_fF)
-     - 1,291 fF
+     - 25,148 um2
      - same run
    * - core_width, extracted, every corner
-     - 82.4 to 266.7 ps, within 60 to 350 ps
+     - 57.9 to 246.8 ps, within 45 to 320 ps
      - same run
    * - fault_layout
      - caught by LVS
@@ -200,9 +240,9 @@ The core bench (``benches/core.sp``) drives IN with one falling edge through
 50 ohm, holds VFIX at 0.30 V and VTUNE at 0.41 V through 1 kohm, feeds the
 supplies through the package, and loads D with the first filter section into
 50 ohm. It prints the FWHM of the pulse at G. The row core_width holds that
-width between 60 and 350 ps on the extracted core at every corner. These
-fixed voltages are a middle-of-window setting at tt only, so the width grows
-at the slow corners, where the trim DAC would lower VTUNE.
+width between 45 and 320 ps on the extracted core at every corner. These
+fixed voltages are a middle-of-window setting at tt only, so the width moves
+at the other corners, where the trim DAC would move VTUNE.
 
 .. list-table::
    :header-rows: 1
@@ -210,38 +250,58 @@ at the slow corners, where the trim DAC would lower VTUNE.
    * - Corner
      - Schematic
      - Extracted core
+     - Ratio
    * - tt
-     - 80.3 ps
-     - 134.5 ps
+     - 76.5 ps
+     - 121.5 ps
+     - 1.59
    * - ss_hot
-     - 113.8 ps
-     - 201.3 ps
+     - 159.5 ps
+     - 246.1 ps
+     - 1.54
    * - ss_cold
-     - 153.8 ps
-     - 266.7 ps
+     - 158.7 ps
+     - 246.8 ps
+     - 1.55
    * - ff_cold
-     - 49.9 ps
-     - 82.4 ps
+     - 29.7 ps
+     - 57.9 ps
+     - 1.95
 
-Both columns come from ``signoff sim signoff/pulse_core.toml core`` (with
-``--schematic`` for the first), and the schematic has no wire loads. The drawn
-wiring makes the pulse 1.65 to 1.73 times wider at a given setting, because
-the width is set by the charge on XN and XP. XN carries 10.4 fF of wiring
-against the 2 fF of the former estimate. A carries 117 fF against 3 fF, most of
-it inside the large output devices, which also delays both edges by about
-0.5 ns at tt.
+Both columns come from ``signoff sim signoff/pulse_core.toml core --corner
+tt,ss_hot,ss_cold,ff_cold`` (with ``--schematic`` for the first), and the
+schematic has no wire loads. The extracted core takes 47 s for the four
+corners on one core.
 
-In the whole circuit the extracted core replaces the schematic one, because
-``signoff/biedgepulser.toml`` lists pulse_core as a leaf with its layout. The
-trim bench at tt gave no pulse on the extracted core, and a pulse of about
-140 ps at code 10 once the clock's high phase was made 2 ns long by hand,
-against about 79 ps on the schematic. ``doc/notes_layout.rst`` gives the runs.
+The width is set by the charge on XN and XP. With the caps of XN and XP taken
+out of the extracted netlist the width at tt falls from 123.1 to 80.2 ps, so
+their wiring accounts for most of the difference. The latch nodes (SN, SP, LN,
+LP, NA, NB) add about 11 ps and the input pair and tail about 9 ps. A and B
+carry 211 and 177 fF, most of it between the fingers of the large devices
+that drive and take them (M25 and M26, and the edge gate's M1), but they move
+the width by only 2 ps.
 
-Isolated cascode
-----------------
+.. list-table:: Wiring capacitance of the delay-setting nets (extracted, fixed cell)
+   :header-rows: 1
 
-To give the cascode its own p-well with its body on MID, the script must split
-the deep n-well pocket: an n-well strip between the switch rows and the cascode
-rows, with its own ring closure and latch-up ties on MID for the cascode rows.
-The MID risers cross that strip on Metal3 and need no change. The schematic of
-the driver must also put the cascode's body on MID, or LVS will fail.
+   * - Net
+     - First layout
+     - Now
+   * - XN
+     - 11.4 fF
+     - 6.3 fF
+   * - XP
+     - 10.9 fF
+     - 6.5 fF
+   * - SN
+     - 12.1 fF
+     - 8.2 fF
+   * - LN
+     - 23.3 fF
+     - 13.7 fF
+   * - LP
+     - 23.6 fF
+     - 14.2 fF
+
+The extracted width is 1.59 times the schematic's at tt, against a goal of
+1.25. ``doc/notes_layout.rst`` gives every attempt.

@@ -54,35 +54,125 @@ The extracted delay cells ran twice as slow as the schematic
     nets still moves the width, because the width is set by the charge on XN
     and XP.
 
-The extracted core is slow to simulate
-    Magic extracts every finger as its own device, so the extracted core has
-    1,274 MOS devices and 846 capacitors against 86 devices in the schematic.
-    The core bench took about 4 minutes at tt and 7 minutes at ss_hot with the
-    extracted core, against under a minute on the schematic, and the trim bench
-    at tt took about 2.7 minutes for each code. No fix is made here. Merging
-    parallel fingers into one device with ng fingers, through the
-    configuration's ``extracted`` key, would bring the device count back near
-    the schematic's.
+The extracted core was slow to simulate
+    Magic extracts every finger as its own device, so the first extracted core
+    had 1,274 MOS devices and 846 capacitors against 86 devices in the
+    schematic. The core bench took about 4 minutes at tt and 7 minutes at
+    ss_hot, and the trim bench at tt about 2.7 minutes for each code. Fix:
+    ``make pex`` writes Magic's extraction with ``ext2spice merge
+    conservative`` and folds each merged count into ng fingers, and the
+    configuration names it as pulse_core's ``extracted``. The core bench now
+    takes 17 s at tt and 47 s for the four corners.
 
-Attempts on core_width
-    Attempt 1, first extraction, core bench at tt: 150.9 ps. Attempt 2, with XN
-    and XP spaced from their neighbours and their loads over the input pair:
-    134.5 ps at tt, 201.3 ps at ss_hot, 266.7 ps at ss_cold and 82.4 ps at
-    ff_cold, all extracted. The row was then written with bounds of 60 to
-    350 ps, which these figures meet.
+The merged netlist found no operating point
+    The first merged netlist stopped with 'timestep too small' and a singular
+    matrix at nodes that only capacitors reach. These are the bodies of the
+    rppd segments, which Magic extracts as nodes of their own. Fix:
+    ``layout/fold_fingers.py`` ties each such node to VSS through 1e15 ohm.
 
-The whole-circuit trim bench saw no pulse from the extracted core
+Merged fingers simulate wider than separate ones
+    At tt the core bench gave 143.0 ps on the merged netlist and 131.1 ps on
+    signoff's own netlist with one device per finger, from the same layout.
+    Folding signoff's netlist by hand, with exact sums of the areas and
+    perimeters, gave 143.6 ps, so the difference comes from the kit model's
+    handling of ng fingers against separate devices and not from the merge.
+    The merged netlist describes each device as the schematic does, with ng
+    fingers, so it is the one compared with the schematic. With every wiring
+    capacitor removed it gives 76.5 ps against 78.2 ps on the schematic.
+
+Two generated devices shared one cell
+    After the pulse path was resized, the splitter's PMOS of two 1 um fingers
+    and the delay cell's M20 of six 2 um fingers got the same generated cell
+    name, and Magic drew the second device into the first one's cell. DRC
+    found broken gates in both places and LVS failed. Fix: the script renames
+    every generated cell with a running number right after it is made.
+
+The Y route made a Metal4 notch
+    With the taller edge gate, the Y track and the output stage's IN track
+    came 1.1 um apart, and the two 1 um Metal4 runs left a 0.1 um gap at the
+    column (M4.b). Fix: the corner between them is filled with Metal4.
+
+Isolated p-well for the cascode and the lift
+    A ptap under the MID source bus of each cascode row first came 0.23 um
+    from the gates, which broke pSD.j (0.3 um) and Gat.d, and the n-well strip
+    under the cascode came 0.3 um from its p-well ties (nmosi.c, 0.39 um).
+    Fix: the tie hangs 0.25 um below the bus, and the strip keeps 0.45 um
+    from the lowest tie. A tie of the VSSRF well next to the rail's ptapc
+    first made two contacts 0.18 um apart (Cnt.b), because Magic cuts the
+    contacts of the two overlapping areas apart. Fix: the tie's contacts
+    start above the rail.
+
+Attempts on core_width (extracted against schematic, core bench, tt)
+    The goal is an extracted width within 1.25 times the schematic's.
+
+    Attempt 1, first layout, one device per finger: 134.5 ps against 80.3 ps
+    (ratio 1.67), XN 10.4 fF.
+
+    Attempt 2, first layout with the new driver, merged netlist: 143.0 ps
+    against 78.2 ps (1.83), XN 11.4 fF, XP 10.9 fF. Taking the capacitors of
+    XN and XP out of the netlist gave 88.0 ps, of the latch nodes 123.8 ps,
+    of A and B 141.0 ps, so XN and XP set most of the difference.
+
+    Attempt 3, the delay cell channel packed so that nets with disjoint tracks
+    share a level (27 slots down to 12 levels): 134.4 ps, XN 9.2 fF, XP 8.4 fF.
+
+    Attempt 4, R2 and R3 each in their own array beside M3 and M4: 123.1 ps,
+    XN 7.2 fF, XP 7.2 fF.
+
+    Attempt 5, the NMOS devices hung from the channel instead of standing on
+    the rail: 113.5 ps, XN 5.7 fF, XP 5.4 fF.
+
+    Attempt 6, XN and XP first in the packing order and VDD tied to its rail
+    at the left end: 111.8 ps, XN 5.1 fF, XP 4.8 fF. With VDD moved to the top
+    level and guarded the width rose to 112.9 ps, so that change was dropped.
+
+    The pulse path was then resized and R2 and R3 became the PMOS loads M31
+    and M32. Attempt 7, the resized core: 123.1 ps against 76.5 ps (1.61),
+    XN 6.5 fF, XP 6.5 fF. Without the capacitors of XN and XP it gave
+    80.2 ps, without those of the latch nodes 111.6 ps, without those of the
+    input pair and tail 114.5 ps.
+
+    Attempt 8, the VSS track that feeds the gates of M31 and M32 tied to the
+    rail beside the latch instead of next to M7: 121.5 ps (1.59), XN 6.3 fF,
+    XP 6.5 fF. Placing XN and XP at the top of the channel gave 122.3 ps and
+    was dropped.
+
+    The row core_width holds the extracted core between 45 and 320 ps, which
+    its figures meet at every corner (57.9 ps at ff_cold to 246.8 ps at
+    ss_cold). The goal of 1.25 times is missed at 1.59. XN still carries
+    about 6 fF because each of its five terminals reaches the channel on its
+    own vertical wire, about 8 um long, and the PMOS loads M31 and M5 and the
+    inverter M8 spread XN over about 10 um. Reaching about 2 fF needs the XN
+    and XP devices drawn as one hand-placed group with their wires on Metal1
+    and Metal2 outside the channel.
+
+The whole-circuit trim on the extracted core
     ``signoff sim signoff/biedgepulser.toml trim --corner tt --samples 0``
-    simulated the extracted core (ngspice reports the schematic pulse_core as
-    a redefinition and ignores it) and stopped at its 30-minute time-out after
-    13 of 16 codes. Codes 0 to 12 gave no pulse at the driver gate (2 mV
-    peak). The same bench on the schematic gave 76.02 ps at code 10, 50.47 to
-    89.77 ps over the codes and steps of at most 2.9 ps, in 8.4 core-minutes.
-    Cause: ``benches/one_pulse.spice`` holds CLK high for 0.7 ns, and the
-    extracted delay cells need about 1 ns to settle after the rising edge, so
-    the falling edge meets cells that are still moving. A copy of the deck
-    with CLK high for 2 ns, run by hand at code 10 (tt), gave a pulse of about
-    140 ps on the extracted core against about 79 ps on the schematic. No fix
-    is made here. The trim window must be moved down by about 1.75 times, and
-    the bench's high phase made longer, before the extracted core can be
-    trimmed to 75 ps.
+    with the first layout simulated the extracted core and stopped at its
+    30-minute time-out after 13 of 16 codes, with no pulse at the driver gate
+    (2 mV peak), because ``benches/one_pulse.spice`` then held CLK high for
+    only 0.7 ns. On the schematic the same bench gave 76.02 ps at code 10 in
+    8.4 core-minutes.
+
+    The trim bench was rerun at tt with a copy of the configuration under
+    ``build/`` that gives pulse_core its layout and its merged extraction and
+    lists pulse_core instead of its five children in the bench cells. With
+    the merged extraction of the core before the resize it still gave no
+    pulse at any code (4 mV at the gate), in 8.1 core-minutes, because the
+    bench then held CLK high for 0.7 ns. With the
+    resized core (attempt 7) and CLK high for 2.2 ns it gave, in 8.2
+    core-minutes:
+
+    ====  ========  ====  ========  ====  ========  ====  ========
+    Code  FWHM      Code  FWHM      Code  FWHM      Code  FWHM
+    ====  ========  ====  ========  ====  ========  ====  ========
+    0     94.0 ps   4     103.6 ps  8     115.7 ps  12    133.5 ps
+    1     96.4 ps   5     106.7 ps  9     119.5 ps  13    138.1 ps
+    2     98.9 ps   6     109.7 ps  10    124.2 ps  14    142.7 ps
+    3     101.2 ps  7     112.7 ps  11    128.8 ps  15    147.3 ps
+    ====  ========  ====  ========  ====  ========  ====  ========
+
+    The widths rise monotonically in steps of at most 4.68 ps, but even code 0
+    is wider than the 81 ps limit of pulse_width, so the trim window must be
+    moved down by about 1.3 times before the extracted core can be trimmed to
+    75 ps.

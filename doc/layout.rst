@@ -79,11 +79,11 @@ Delay cells
 
 The delay cell is laid out so that XN and XP, whose charge sets the delay,
 stay short. Its channel is packed: nets whose tracks do not overlap share a
-level, which brings the channel down from 27 slots to nine levels. XN, XP and OUTN keep
-the levels on either side free along their length. The NMOS devices hang from
-the channel instead of standing on the rail, because the 10 um segments of
-R1 make the row about 12 um high, and their rail sources join the rail
-through Metal1. The XN devices (M7, M3, with M8, M31 and M5 above them) and
+level, which brings the channel down from 27 slots to nine levels. XN, XP and
+OUTN keep the levels on either side free along their length. The NMOS devices
+hang from the channel instead of standing on the rail, because the 10 um
+segments of R1 make the row about 12 um high, and their rail sources join the
+rail through Metal1. The XN devices (M7, M3, with M8, M31 and M5 above them) and
 the XP devices (M4, M9, with M6, M32 and M10 above them) stand side by side
 in the middle of the cell, between the tail source and the latch.
 
@@ -281,7 +281,7 @@ carry 211 and 177 fF, most of it between the fingers of the large devices
 that drive and take them (M25 and M26, and the edge gate's M1), but they move
 the width by only 2 ps.
 
-.. list-table:: Wiring capacitance of the delay-setting nets (extracted, fixed cell)
+.. list-table:: Wiring capacitance, extracted, fixed cell
    :header-rows: 1
 
    * - Net

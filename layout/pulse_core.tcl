@@ -851,7 +851,7 @@ set size(splitter) [end_block]
 # XN and XP set the delay through their capacitance and swing in opposite
 # directions, so each runs between empty slots, and their PMOS loads sit
 # over the input pair to keep both short.
-begin_block delay_cell {XN XP INP INN TAIL NREF VSS VDD VCTRL SN SP NA NB LN LP DN1 DP1 DN2 DP2 OUTN OUTP} {OUTN 1.0}
+begin_block delay_cell {XN XP INP INN TAIL NREF VSS VDD VCTRL SN SP NA NB LN LP DN1 DP1 DN2 DP2 OUTN OUTP} {OUTN 1.0 XN 0.2 XP 0.2 SN 0.2 SP 0.2 LN 0.2 LP 0.2 NA 0.2 NB 0.2 TAIL 0.2}
 pack_tracks {XN XP OUTN}
 rails VSS VDD
 pin INP L

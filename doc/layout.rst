@@ -55,12 +55,13 @@ with a routing channel between them. A device's gate leaves at its left end,
 its sources join on a Metal1 bus beside the row (or on the rail itself when
 the source is the rail), and its drains join on a Metal2 strap across the
 fingers. Each net of the block runs horizontally on one Metal4 track in the
-channel. NMOS terminals rise to their track on Metal3 and PMOS terminals come
-down on Metal5, so the two rows never share a vertical layer. The script
-stops with an error if two wires of different nets would come closer than
-the rule allows. Blocks are joined in the gaps between them on Metal4 and
-Metal5, and VDD and VSS reach the rails of the splitter, the delay cells and
-the edge gate through Metal2 straps in those gaps.
+channel, 0.4 um wide unless the script gives it a width of its own. NMOS
+terminals rise to their track on Metal3 and PMOS terminals come down on
+Metal5, so the two rows never share a vertical layer. The script stops with an
+error if two wires of different nets would come closer than the rule allows.
+Blocks are joined in the gaps between them on Metal4 and Metal5, and VDD and
+VSS reach the rails of the splitter, the delay cells and the edge gate through
+Metal2 straps in those gaps.
 
 Each device is one line of the script with its W, L and fingers as in its
 leaf schematic, so a size change is a one-line edit, for example::
@@ -80,7 +81,8 @@ Delay cells
 The delay cell is laid out so that XN and XP, whose charge sets the delay,
 stay short. Its channel is packed: nets whose tracks do not overlap share a
 level, which brings the channel down from 27 slots to nine levels. XN, XP and
-OUTN keep the levels on either side free along their length. The NMOS devices
+OUTN keep the levels on either side free along their length, and the tracks of
+XN, XP, TAIL and the latch nodes are 0.2 um wide. The NMOS devices
 hang from the channel instead of standing on the rail, because the 10 um
 segments of R1 make the row about 12 um high, and their rail sources join the
 rail through Metal1. The XN devices (M7, M3, with M8, M31 and M5 above them) and
@@ -202,7 +204,7 @@ turns each count into the kit's ng fingers (W, areas and perimeters become
 totals) and ties each node that only capacitors reach, the rppd bodies, to VSS
 through 1e15 ohm so that ngspice finds an operating point. The netlist,
 ``build/pex/pulse_core.spice``, is the ``extracted`` key of pulse_core in
-``signoff/pulse_core.toml``. It holds 85 MOS devices and the full 1,577 fF of
+``signoff/pulse_core.toml``. It holds 85 MOS devices and the full 1,570 fF of
 wiring that Magic finds, against 1,972 MOS fingers as separate devices in
 Magic's unmerged netlist.
 
@@ -225,7 +227,7 @@ Magic's unmerged netlist.
      - 25,148 um2
      - same run
    * - core_width, extracted, every corner
-     - 57.9 to 246.8 ps, within 45 to 320 ps
+     - 55.9 to 241.3 ps, within 45 to 320 ps
      - same run
    * - fault_layout
      - caught by LVS
@@ -253,33 +255,33 @@ at the other corners, where the trim DAC would move VTUNE.
      - Ratio
    * - tt
      - 76.5 ps
-     - 121.5 ps
-     - 1.59
+     - 118.3 ps
+     - 1.55
    * - ss_hot
      - 159.5 ps
-     - 246.1 ps
-     - 1.54
+     - 240.5 ps
+     - 1.51
    * - ss_cold
      - 158.7 ps
-     - 246.8 ps
-     - 1.55
+     - 241.3 ps
+     - 1.52
    * - ff_cold
      - 29.7 ps
-     - 57.9 ps
-     - 1.95
+     - 55.9 ps
+     - 1.88
 
 Both columns come from ``signoff sim signoff/pulse_core.toml core --corner
 tt,ss_hot,ss_cold,ff_cold`` (with ``--schematic`` for the first), and the
 schematic has no wire loads. The extracted core takes 47 s for the four
 corners on one core.
 
-The width is set by the charge on XN and XP. With the caps of XN and XP taken
-out of the extracted netlist the width at tt falls from 123.1 to 80.2 ps, so
-their wiring accounts for most of the difference. The latch nodes (SN, SP, LN,
-LP, NA, NB) add about 11 ps and the input pair and tail about 9 ps. A and B
-carry 211 and 177 fF, most of it between the fingers of the large devices
-that drive and take them (M25 and M26, and the edge gate's M1), but they move
-the width by only 2 ps.
+The width is set by the charge on XN and XP. With the capacitors of XN and XP
+taken out of the extracted netlist the width at tt falls from 118.3 to
+78.9 ps, so their wiring accounts for most of the difference. The latch nodes
+(SN, SP, LN, LP, NA, NB) add about 10 ps and the input pair and tail about
+8 ps. A and B carry 211 and 177 fF, most of it between the fingers of the
+large devices that drive and take them (M25 and M26, and the edge gate's M1),
+but they move the width by only 2 ps.
 
 .. list-table:: Wiring capacitance, extracted, fixed cell
    :header-rows: 1
@@ -289,19 +291,33 @@ the width by only 2 ps.
      - Now
    * - XN
      - 11.4 fF
-     - 6.3 fF
+     - 5.9 fF
    * - XP
      - 10.9 fF
-     - 6.5 fF
+     - 6.0 fF
    * - SN
      - 12.1 fF
-     - 8.2 fF
+     - 7.3 fF
+   * - SP
+     - 12.9 fF
+     - 5.9 fF
    * - LN
      - 23.3 fF
-     - 13.7 fF
+     - 12.3 fF
    * - LP
      - 23.6 fF
-     - 14.2 fF
+     - 12.6 fF
+   * - TAIL
+     - 12.8 fF
+     - 10.0 fF
+   * - A
+     - 117.6 fF
+     - 210.6 fF
+   * - B
+     - 99.5 fF
+     - 177.0 fF
 
-The extracted width is 1.59 times the schematic's at tt, against a goal of
-1.25. ``doc/notes_layout.rst`` gives every attempt.
+The first layout's column is from the core before the pulse path was resized
+(A and B then drove devices of half the present size). The extracted width is
+1.55 times the schematic's at tt, against a goal of 1.25.
+``doc/notes_layout.rst`` gives every attempt.

@@ -137,14 +137,20 @@ Attempts on core_width (extracted against schematic, core bench, tt)
     XP 6.5 fF. Placing XN and XP at the top of the channel gave 122.3 ps and
     was dropped.
 
+    Attempt 9, the tracks of XN, XP, TAIL and the latch nodes drawn 0.2 um
+    wide: 118.3 ps (1.55), XN 5.9 fF, XP 6.0 fF, LN 12.3 fF, LP 12.6 fF. At
+    the other corners the extracted core gave 240.5 ps at ss_hot (1.51),
+    241.3 ps at ss_cold (1.52) and 55.9 ps at ff_cold (1.88). Without the
+    capacitors of XN and XP it gives 78.9 ps at tt.
+
     The row core_width holds the extracted core between 45 and 320 ps, which
-    its figures meet at every corner (57.9 ps at ff_cold to 246.8 ps at
-    ss_cold). The goal of 1.25 times is missed at 1.59. XN still carries
-    about 6 fF because each of its five terminals reaches the channel on its
-    own vertical wire, about 8 um long, and the PMOS loads M31 and M5 and the
-    inverter M8 spread XN over about 10 um. Reaching about 2 fF needs the XN
-    and XP devices drawn as one hand-placed group with their wires on Metal1
-    and Metal2 outside the channel.
+    its figures meet at every corner (55.9 ps at ff_cold to 241.3 ps at
+    ss_cold). The goal of 1.25 times is missed at 1.55 (118.3 ps against 76.5
+    ps at tt). XN still carries about 6 fF because each of its five terminals
+    reaches the channel on its own vertical wire, about 8 um long, and the
+    PMOS loads M31 and M5 and the inverter M8 spread XN over about 10 um.
+    Reaching about 2 fF needs the XN and XP devices drawn as one hand-placed
+    group with their wires on Metal1 and Metal2 outside the channel.
 
 The whole-circuit trim on the extracted core
     ``signoff sim signoff/biedgepulser.toml trim --corner tt --samples 0``

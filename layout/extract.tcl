@@ -6,6 +6,8 @@ file mkdir [file dirname $out]
 cd [file dirname $out]
 addpath $layout_dir
 load pulse_core
+
+# flatten first, so that the rows of one device, each its own cell, merge too
 select top cell
 flatten pulse_core_flat
 load pulse_core_flat

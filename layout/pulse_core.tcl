@@ -478,9 +478,10 @@ proc end_block {} {
     # placed once without drawing to learn them.
     set passes [expr {$blk(pack) ? {spans packed} : {listed}}]
     foreach pass $passes {
-    set ::dry [expr {$pass eq "spans"}]
-    set blk(terms) {}
-    set blk(busjoins) {}
+        set ::dry [expr {$pass eq "spans"}]
+        set blk(terms) {}
+        set blk(busjoins) {}
+
         # place the NMOS row
         set cursor 0.6
         set ntop $nbase
@@ -569,40 +570,41 @@ proc end_block {} {
         }
         set blk(width) $xmax
 
-    if {$pass eq "spans"} {
-        set spans {}
-        foreach t $blk(terms) {
-            lassign $t side net x
-            dict lappend spans $net $x
-        }
-        foreach pt $blk(ports) {
-            lassign $pt net side
-            dict lappend spans $net [expr {$side eq "L" ? 0 : $xmax}]
-        }
-        set xl $xlink
-        foreach lk $blk(links) {
-            lassign $lk net side x
-            if {$x eq "end"} {
-                set x [expr {$xl - 0.2}]
-                set xl [expr {$xl + 1.0}]
-            } elseif {[string index $x 0] eq "@"} {
-                set x $blk(gap_[string range $x 1 end])
+        # collect the span of every net and give it a level
+        if {$pass eq "spans"} {
+            set spans {}
+            foreach t $blk(terms) {
+                lassign $t side net x
+                dict lappend spans $net $x
             }
-            dict lappend spans $net $x
-        }
-        dict for {net xs} $spans {
-            dict set spans $net [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
-        }
-        set levels [assign_levels $spans]
+            foreach pt $blk(ports) {
+                lassign $pt net side
+                dict lappend spans $net [expr {$side eq "L" ? 0 : $xmax}]
+            }
+            set xl $xlink
+            foreach lk $blk(links) {
+                lassign $lk net side x
+                if {$x eq "end"} {
+                    set x [expr {$xl - 0.2}]
+                    set xl [expr {$xl + 1.0}]
+                } elseif {[string index $x 0] eq "@"} {
+                    set x $blk(gap_[string range $x 1 end])
+                }
+                dict lappend spans $net $x
+            }
+            dict for {net xs} $spans {
+                dict set spans $net [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+            }
+            set levels [assign_levels $spans]
 
-        # hang the NMOS devices from the channel, so that their wires to it
-        # are short, and join their sources to the rail below
-        foreach dev $blk(devices) {
-            lassign $dev kind name type
-            if {$kind ne "mos" || $type ne "n" || [dict get [lindex $dev end] -above] ne ""} continue
-            set blk(lift_$name) [expr {$ntop - [lindex $blk(placed_$name) 1]}]
+            # hang the NMOS devices from the channel, so that their wires to it
+            # are short, and join their sources to the rail below
+            foreach dev $blk(devices) {
+                lassign $dev kind name type
+                if {$kind ne "mos" || $type ne "n" || [dict get [lindex $dev end] -above] ne ""} continue
+                set blk(lift_$name) [expr {$ntop - [lindex $blk(placed_$name) 1]}]
+            }
         }
-    }
     }
     set ::dry 0
 

@@ -321,3 +321,8 @@ The first layout's column is from the core before the pulse path was resized
 (A and B then drove devices of half the present size). The extracted width is
 1.55 times the schematic's at tt, against a goal of 1.25.
 ``doc/notes_layout.rst`` gives every attempt.
+
+The whole circuit in ``signoff/biedgepulser.toml`` still simulates the
+schematic core. With the extracted core in its place the trim bench at tt
+gives 89.0 ps at code 0 to 141.5 ps at code 15 in 8.0 core-minutes, so the
+trim window must move down before the layout can be trimmed to 75 ps.

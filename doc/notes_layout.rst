@@ -165,20 +165,22 @@ The whole-circuit trim on the extracted core
     lists pulse_core instead of its five children in the bench cells. With
     the merged extraction of the core before the resize it still gave no
     pulse at any code (4 mV at the gate), in 8.1 core-minutes, because the
-    bench then held CLK high for 0.7 ns. With the
-    resized core (attempt 7) and CLK high for 2.2 ns it gave, in 8.2
-    core-minutes:
+    bench then held CLK high for 0.7 ns. With the resized core and CLK high
+    for 2.2 ns it gave 94.0 to 147.3 ps over the codes at attempt 7, and at
+    attempt 9 (the final core), in 8.0 core-minutes:
 
     ====  ========  ====  ========  ====  ========  ====  ========
     Code  FWHM      Code  FWHM      Code  FWHM      Code  FWHM
     ====  ========  ====  ========  ====  ========  ====  ========
-    0     94.0 ps   4     103.6 ps  8     115.7 ps  12    133.5 ps
-    1     96.4 ps   5     106.7 ps  9     119.5 ps  13    138.1 ps
-    2     98.9 ps   6     109.7 ps  10    124.2 ps  14    142.7 ps
-    3     101.2 ps  7     112.7 ps  11    128.8 ps  15    147.3 ps
+    0     89.0 ps   4     98.6 ps   8     110.5 ps  12    128.0 ps
+    1     91.5 ps   5     101.7 ps  9     114.3 ps  13    132.6 ps
+    2     93.9 ps   6     104.7 ps  10    118.8 ps  14    137.0 ps
+    3     96.3 ps   7     107.6 ps  11    123.4 ps  15    141.5 ps
     ====  ========  ====  ========  ====  ========  ====  ========
 
-    The widths rise monotonically in steps of at most 4.68 ps, but even code 0
-    is wider than the 81 ps limit of pulse_width, so the trim window must be
-    moved down by about 1.3 times before the extracted core can be trimmed to
-    75 ps.
+    The widths rise monotonically in steps of at most 4.59 ps, and WMON
+    follows them within 2 ps. Even code 0 is wider than the 81 ps limit of
+    pulse_width, so the trim window must be moved down by about 1.2 times
+    before the extracted core can be trimmed to 75 ps. The merged extraction
+    costs no more than the schematic did before the resize (8.4
+    core-minutes).

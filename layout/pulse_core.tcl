@@ -18,7 +18,10 @@ proc grid {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]
 }
 
+set dry 0
+
 proc draw {layer x1 y1 x2 y2} {
+    if {$::dry} return
     box values [grid [expr {min($x1,$x2)}]] [grid [expr {min($y1,$y2)}]] \
         [grid [expr {max($x1,$x2)}]] [grid [expr {max($y1,$y2)}]]
     paint $layer
@@ -58,6 +61,18 @@ proc rail_metal {x1 y1 x2 y2 top} {
     }
 }
 
+# generate a kit device and give its cell a name of its own
+# Magic names a generated cell by a short hash of its parameters and paints a
+# new device into any cell that already has that name, so two devices whose
+# hashes collide would share one cell holding both.
+set generated 0
+proc generate {gen inst args} {
+    magic::gencell $gen $inst {*}$args
+    set cell [instance list celldef $inst]
+    cellname rename $cell ${cell}_[incr ::generated]
+    return ${cell}_$::generated
+}
+
 # bounding box of one layer inside a generated cell
 proc layer_box {cell layer} {
     global blk
@@ -93,6 +108,58 @@ proc begin_block {name nets {widths {}}} {
     set blk(rail_h) 0.6
     set blk(rail_top_metal) 1
     set blk(trunks) {}
+    set blk(local) {}
+    set blk(pocket) {}
+    set blk(pack) 0
+}
+
+# share channel levels between nets whose tracks do not overlap; the
+# guarded nets keep the levels next to them free over their length
+proc pack_tracks {guarded} {
+    global blk
+    set blk(pack) 1
+    set blk(guarded) $guarded
+}
+
+# give each net the lowest channel level that its track fits, in list order
+proc assign_levels {spans} {
+    global blk
+    set levels {}
+    set items $blk(nets)
+    set count [llength $items]
+    for {set i 0} {$i < $count} {incr i} {
+        set net [lindex $items $i]
+        if {$net eq "-" || ![dict exists $spans $net]} continue
+        lassign [dict get $spans $net] x1 x2
+        set x1 [expr {$x1 - 0.8}]
+        set x2 [expr {$x2 + 0.8}]
+        set guard [expr {$net in $blk(guarded)}]
+        for {set level 0} {1} {incr level} {
+            set free 1
+            foreach placed $levels {
+                lassign $placed other olevel ox1 ox2 oguard
+                if {$ox2 < $x1 || $ox1 > $x2} continue
+                set reach [expr {($guard || $oguard) ? 1 : 0}]
+                if {abs($olevel - $level) <= $reach} {set free 0; break}
+            }
+            if {$free} break
+        }
+        lappend levels [list $net $level $x1 $x2 $guard]
+    }
+    return $levels
+}
+
+# a net with no track, joined only where its terminals line up
+proc local_net {net} {
+    global blk
+    lappend blk(local) $net
+}
+
+# an isolated p-well of its own inside the deep n-well, tied to net and
+# holding the listed devices
+proc pocket {net devices} {
+    global blk
+    set blk(pocket) [list $net $devices]
 }
 
 # a net whose track is a TopMetal1 trunk of this width
@@ -105,10 +172,13 @@ proc trunk {net width} {
 # Options: -x sets the start, or @NAME lines it up with device NAME;
 # -dstep and -sstep tap the drains and sources every so many finger
 # pairs, from finger -doff and -soff; -above NAME stacks the rows on NAME,
-# shifted right by -xoff um; -gshift moves the gate tap out by that many um.
+# shifted right by -xoff um and raised by -gap um; -gshift moves the gate
+# tap out by that many um; -tie 1 puts a ptap under every source bus;
+# -before leaves that many um free before the device.
 proc mos {name type w l ng rows d gate s args} {
-    global blk
-    set opts [dict create -x {} -dstep 0 -sstep 0 -doff 1 -soff {} -gshift 0 -above {} -xoff 0]
+    global blk row_gap
+    set opts [dict create -x {} -dstep 0 -sstep 0 -doff 1 -soff {} -gshift 0 -above {} -xoff 0 \
+                  -gap $row_gap -tie 0 -before 0]
     foreach {k v} $args {dict set opts $k $v}
     lappend blk(devices) [list mos $name $type $w $l $ng $rows $d $gate $s $opts]
 }
@@ -128,7 +198,8 @@ proc pin {net side} {
     lappend blk(ports) [list $net $side]
 }
 
-# join a rail to the track of its net at x
+# join a rail to the track of its net at x, at the block end (end), or in
+# the free space before a device (@NAME)
 proc rail_link {net side x} {
     global blk
     lappend blk(links) [list $net $side $x]
@@ -176,8 +247,10 @@ proc place_mos {dev base cursor} {
     if {$nf * $rows != $ng} {error "$name: $ng fingers do not split into $rows rows"}
     set wf [expr {double($w) / $ng}]
     set x0 [dict get $opts -x]
+    set before [dict get $opts -before]
     if {$x0 eq ""} {
-        set x0 $cursor
+        set x0 [expr {$cursor + $before}]
+        set blk(gap_$name) [expr {$cursor + $before / 2.0}]
     } elseif {[string index $x0 0] eq "@"} {
         # line up with a device already placed in the other row
         set x0 [expr {max($cursor, [lindex $blk(placed_[string range $x0 1 end]) 0])}]
@@ -186,7 +259,7 @@ proc place_mos {dev base cursor} {
     if {$below ne ""} {
         lassign $blk(placed_$below) x0 base
         set x0 [expr {$x0 + [dict get $opts -xoff]}]
-        set base [expr {$base + $row_gap}]
+        set base [expr {$base + [dict get $opts -gap]}]
     }
     set rail_bottom [lindex $blk(rails) 0]
     set rail_top [lindex $blk(rails) 1]
@@ -204,8 +277,7 @@ proc place_mos {dev base cursor} {
     # generate the first row to learn its geometry
     set inst ${name}_probe
     box values 0 0 0 0
-    magic::gencell $gen $inst {*}$parms
-    set cell [instance list celldef $inst]
+    set cell [generate $gen $inst {*}$parms]
     select cell $inst
     delete
     set cb [layer_box $cell $cont]
@@ -239,7 +311,7 @@ proc place_mos {dev base cursor} {
         }
         set cell_x [grid [expr {$xleft - ($col0 - $ox)}]]
         box values $cell_x [grid $cell_y] $cell_x [grid $cell_y]
-        magic::gencell $gen ${name}_$r {*}$parms
+        if {!$::dry} {generate $gen ${name}_$r {*}$parms}
         set ty [expr {$cell_y - $oy}]
         set c1 [expr {$cy1 + $ty}]
         set c2 [expr {$cy2 + $ty}]
@@ -259,6 +331,17 @@ proc place_mos {dev base cursor} {
 
         # join the sources on a bus beside the row
         draw m1 [expr {$xleft - 0.13}] $by1 [expr {$xs + 0.2}] $by2
+        set bottom $by1
+
+        # Hang the tie from the bottom of the bus, to keep its pSD 0.3 um
+        # from the gates (pSD.j).
+        if {[dict get $opts -tie]} {
+            set bottom [expr {$by1 - 0.25}]
+            draw m1 [expr {$xleft - 0.13}] $bottom [expr {$xs + 0.2}] $by2
+            draw ptap [expr {$xleft - 0.13}] $bottom [expr {$xs + 0.2}] [expr {$by2 - 0.15}]
+            draw ptapc [expr {$xleft + 0.02}] [expr {$bottom + 0.05}] [expr {$xs + 0.05}] [expr {$by2 - 0.2}]
+        }
+        if {$r == 0} {set bottom_y $bottom}
         set first_odd {}
         for {set k 0} {$k <= $nf} {incr k} {
             set xk [expr {$xleft + $k * $pitch}]
@@ -322,6 +405,9 @@ proc place_mos {dev base cursor} {
     set top [expr {$type eq "n" ? $base + $bus_w + 0.3 + $rows * $row_pitch - $row_gap : \
                    $base + $rows * $row_pitch - $row_gap}]
     set blk(placed_$name) [list $x0 $top]
+    set cell_x1 [expr {$xleft - ($col0 - $ox)}]
+    set cell_x2 [expr {$cell_x1 + [lindex $bb 2] - [lindex $bb 0]}]
+    set blk(extent_$name) [list $cell_x1 $bottom_y $cell_x2 $top]
     set next [expr {$xs + 1.0}]
     if {$below ne ""} {set next [expr {max($next, $cursor)}]}
     return [list $next $top]
@@ -335,12 +421,15 @@ proc place_res {dev base cursor} {
     set nx 0
     foreach c $chains {incr nx [lindex $c 2]}
     box values [grid [expr {$x0 + 1.0}]] [grid [expr {$base + 0.7}]] [grid [expr {$x0 + 1.0}]] [grid [expr {$base + 0.7}]]
-    magic::gencell sg13g2::rppd $name w $w l $l nx $nx guard 0 bar 0 vias 0
-    set cell [instance list celldef $name]
+    set cell [generate sg13g2::rppd $name w $w l $l nx $nx guard 0 bar 0 vias 0]
     select cell $name
     lassign [box values] ix1 iy1 ix2 iy2
     set pads [layer_box $cell pc]
     set cbox [layer_box $cell *]
+    if {$::dry} {
+        select cell $name
+        delete
+    }
 
     # segment centres and pad rows from the contact pads
     set step [expr {$nx > 1 ? ([lindex $pads 2] - [lindex $pads 0] - 0.36) / ($nx - 1) : 0}]
@@ -381,71 +470,143 @@ proc place_res {dev base cursor} {
 proc end_block {} {
     global blk track_space via_pad
     set rail_height $blk(rail_h)
-    set blk(terms) {}
-    set blk(busjoins) {}
     set rail_bottom [lindex $blk(rails) 0]
     set rail_top [lindex $blk(rails) 1]
     set nbase [expr {$rail_height + 0.45}]
 
-    # place the NMOS row
-    set cursor 0.6
-    set ntop $nbase
-    set xmax 0
-    set ties {}
-    if {$blk(dnwell)} {
-        lappend ties 0.6
-        set cursor 1.6
-    }
-    foreach dev $blk(devices) {
-        if {[lindex $dev 2] ne "n"} continue
-        if {[lindex $dev 0] eq "mos"} {
-            lassign [place_mos $dev $nbase $cursor] cursor top
+    # A packed channel needs the x span of every net first, so the rows are
+    # placed once without drawing to learn them.
+    set passes [expr {$blk(pack) ? {spans packed} : {listed}}]
+    foreach pass $passes {
+        set ::dry [expr {$pass eq "spans"}]
+        set blk(terms) {}
+        set blk(busjoins) {}
+
+        # place the NMOS row
+        set cursor 0.6
+        set ntop $nbase
+        set xmax 0
+        set ties {}
+        if {$blk(dnwell)} {
+            lappend ties [list 0.6 {}]
+            set cursor 1.6
+        }
+        set pocket_devices [lindex $blk(pocket) 1]
+        foreach dev $blk(devices) {
+            if {[lindex $dev 2] ne "n"} continue
+            if {[lindex $dev 0] eq "mos"} {
+                set base $nbase
+                set lift lift_[lindex $dev 1]
+                if {$pass eq "packed" && [info exists blk($lift)]} {set base [expr {$nbase + $blk($lift)}]}
+                lassign [place_mos $dev $base $cursor] cursor top
+            } else {
+                lassign [place_res $dev $nbase $cursor] cursor top
+            }
+            set ntop [expr {max($ntop, $top)}]
+
+            # keep every n+ diffusion of an isolated p-well near a tie (LU.b)
+            # A pocket's devices carry their own ties, and a device under a
+            # pocket gets a tie no higher than itself.
+            set name [lindex $dev 1]
+            if {$blk(dnwell) && [dict get [lindex $dev end] -above] eq "" && $name ni $pocket_devices} {
+                lappend ties [list [expr {$cursor + 0.2}] $top]
+                set cursor [expr {$cursor + 2.0}]
+            }
+            set xmax [expr {max($xmax, $cursor)}]
+        }
+        foreach tie $ties {
+            lassign $tie x y2
+            if {$y2 eq "" || [llength $pocket_devices] == 0} {set y2 $ntop}
+            draw ptap [expr {$x - 0.3}] 0.3 [expr {$x + 0.3}] [expr {$y2 - 0.1}]
+            draw ptapc [expr {$x - 0.15}] [expr {$rail_height + 0.1}] [expr {$x + 0.15}] [expr {$y2 - 0.25}]
+            draw m1 [expr {$x - 0.25}] 0.3 [expr {$x + 0.25}] [expr {$y2 - 0.2}]
+        }
+
+        # lay out the channel
+        set y [expr {$ntop + 1.0}]
+        if {$pass eq "packed"} {
+            set heights {}
+            foreach entry $levels {
+                lassign $entry net level
+                set old [expr {[dict exists $heights $level] ? [dict get $heights $level] : 0.4}]
+                dict set heights $level [expr {max($old, [net_width $net])}]
+            }
+            set top_level [tcl::mathfunc::max {*}[dict keys $heights]]
+            for {set level 0} {$level <= $top_level} {incr level} {
+                set h [expr {[dict exists $heights $level] ? [dict get $heights $level] : 0.4}]
+                set level_y($level) [expr {$y + $h / 2.0}]
+                set y [expr {$y + $h + $track_space}]
+            }
+            foreach entry $levels {
+                lassign $entry net level
+                set blk(track_$net) $level_y($level)
+            }
         } else {
-            lassign [place_res $dev $nbase $cursor] cursor top
+            foreach net $blk(nets) {
+                if {$net eq "-"} {
+                    set y [expr {$y + 1.0}]
+                    continue
+                }
+                set wt [net_width $net]
+                set blk(track_$net) [expr {$y + $wt / 2.0}]
+                set y [expr {$y + $wt + $track_space}]
+            }
         }
-        set ntop [expr {max($ntop, $top)}]
+        set pbase [expr {$y + 0.8}]
 
-        # keep every n+ diffusion of an isolated p-well near a tie (LU.b)
-        if {$blk(dnwell) && [dict get [lindex $dev end] -above] eq ""} {
-            lappend ties [expr {$cursor + 0.2}]
-            set cursor [expr {$cursor + 2.0}]
+        # place the PMOS row
+        set cursor 0.6
+        set ptop $pbase
+        foreach dev $blk(devices) {
+            if {[lindex $dev 2] ne "p"} continue
+            lassign [place_mos $dev $pbase $cursor] cursor top
+            set ptop [expr {max($ptop, $top)}]
+            set xmax [expr {max($xmax, $cursor)}]
         }
-        set xmax [expr {max($xmax, $cursor)}]
-    }
-    foreach x $ties {
-        draw ptap [expr {$x - 0.3}] 0.3 [expr {$x + 0.3}] [expr {$ntop - 0.1}]
-        draw ptapc [expr {$x - 0.15}] 0.45 [expr {$x + 0.15}] [expr {$ntop - 0.25}]
-        draw m1 [expr {$x - 0.25}] 0.3 [expr {$x + 0.25}] [expr {$ntop - 0.2}]
-    }
-
-    # lay out the channel
-    set y [expr {$ntop + 1.0}]
-    foreach net $blk(nets) {
-        if {$net eq "-"} {
-            set y [expr {$y + 1.0}]
-            continue
+        set xmax [expr {$xmax + 1.0}]
+        set xlink $xmax
+        foreach lk $blk(links) {
+            if {[lindex $lk 2] eq "end"} {set xmax [expr {$xmax + 1.0}]}
         }
-        set wt [net_width $net]
-        set blk(track_$net) [expr {$y + $wt / 2.0}]
-        set y [expr {$y + $wt + $track_space}]
-    }
-    set pbase [expr {$y + 0.8}]
+        set blk(width) $xmax
 
-    # place the PMOS row
-    set cursor 0.6
-    set ptop $pbase
-    foreach dev $blk(devices) {
-        if {[lindex $dev 2] ne "p"} continue
-        lassign [place_mos $dev $pbase $cursor] cursor top
-        set ptop [expr {max($ptop, $top)}]
-        set xmax [expr {max($xmax, $cursor)}]
+        # collect the span of every net and give it a level
+        if {$pass eq "spans"} {
+            set spans {}
+            foreach t $blk(terms) {
+                lassign $t side net x
+                dict lappend spans $net $x
+            }
+            foreach pt $blk(ports) {
+                lassign $pt net side
+                dict lappend spans $net [expr {$side eq "L" ? 0 : $xmax}]
+            }
+            set xl $xlink
+            foreach lk $blk(links) {
+                lassign $lk net side x
+                if {$x eq "end"} {
+                    set x [expr {$xl - 0.2}]
+                    set xl [expr {$xl + 1.0}]
+                } elseif {[string index $x 0] eq "@"} {
+                    set x $blk(gap_[string range $x 1 end])
+                }
+                dict lappend spans $net $x
+            }
+            dict for {net xs} $spans {
+                dict set spans $net [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+            }
+            set levels [assign_levels $spans]
+
+            # hang the NMOS devices from the channel, so that their wires to it
+            # are short, and join their sources to the rail below
+            foreach dev $blk(devices) {
+                lassign $dev kind name type
+                if {$kind ne "mos" || $type ne "n" || [dict get [lindex $dev end] -above] ne ""} continue
+                set blk(lift_$name) [expr {$ntop - [lindex $blk(placed_$name) 1]}]
+            }
+        }
     }
-    set xmax [expr {$xmax + 1.0}]
-    set xlink $xmax
-    foreach lk $blk(links) {
-        if {[lindex $lk 2] eq "end"} {set xmax [expr {$xmax + 1.0}]}
-    }
-    set blk(width) $xmax
+    set ::dry 0
 
     # draw the rails with their taps
     draw ptap 0.2 0.1 [expr {$xmax - 0.2}] [expr {$rail_height - 0.1}]
@@ -507,12 +668,42 @@ proc end_block {} {
         draw m1 -2.65 [expr {$ytap + 0.05}] [expr {$xmax + 2.65}] [expr {$ytap + $rail_height - 0.05}]
     }
 
+    # wall off the pocket with n-well: a strip under its devices and one on
+    # its left, closed by the outer ring on the right and the PMOS n-well above
+    if {[llength $pocket_devices] > 0} {
+        set px1 1e9
+        set py1 1e9
+        set below_top 0
+        foreach name $pocket_devices {
+            lassign $blk(extent_$name) x1 y1 x2 y2
+            set px1 [expr {min($px1, $x1)}]
+            set py1 [expr {min($py1, $y1)}]
+        }
+        foreach dev $blk(devices) {
+            set name [lindex $dev 1]
+            if {[lindex $dev 2] ne "n" || $name in $pocket_devices} continue
+            lassign $blk(extent_$name) x1 y1 x2 y2
+            if {$x2 > $px1} {set below_top [expr {max($below_top, $y2)}]}
+        }
+        set strip_top [expr {$py1 - 0.45}]
+        set strip_bottom [expr {$strip_top - 0.8}]
+        if {$strip_bottom < $below_top + 0.35} {
+            error "$blk(name): no room for the pocket wall under [lindex $pocket_devices 0]"
+        }
+        set wall_x2 [expr {$px1 - 0.4}]
+        draw nwell [expr {$wall_x2 - 0.8}] $strip_bottom [expr {$xmax + 1.4}] $strip_top
+        draw nwell [expr {$wall_x2 - 0.8}] $strip_bottom $wall_x2 [expr {$pbase - 0.8}]
+        set blk(pocket_wall) [list [expr {$wall_x2 - 0.8}] $strip_bottom $wall_x2 $strip_top]
+    }
+
     # tap rails for nets that also have a track
     foreach lk $blk(links) {
         lassign $lk net side x
         if {$x eq "end"} {
             set x [expr {$xlink - 0.2}]
             set xlink [expr {$xlink + 1.0}]
+        } elseif {[string index $x 0] eq "@"} {
+            set x $blk(gap_[string range $x 1 end])
         }
         if {$side eq "n"} {
             lappend blk(terms) [list n $net [grid $x] [grid $blk(rail_bottom_y)] 1 r]
@@ -527,7 +718,8 @@ proc end_block {} {
     set groups [dict create]
     foreach t $blk(terms) {
         lassign $t side net x y from kind
-        if {![info exists blk(track_$net)] && $net ne $rail_bottom && $net ne $rail_top} {
+        if {![info exists blk(track_$net)] && $net ne $rail_bottom && $net ne $rail_top && \
+                $net ni $blk(local)} {
             error "$blk(name): net $net has no track"
         }
         dict lappend groups "$side $net $x" [list $y $from $kind]
@@ -536,11 +728,15 @@ proc end_block {} {
         lassign $key side net x
         if {[info exists blk(track_$net)]} {
             set yt $blk(track_$net)
+            set ys [list $yt]
+        } elseif {$net in $blk(local)} {
+            set yt {}
+            set ys {}
         } else {
             # a rail net: run the wire to the rail instead
             set yt [expr {$side eq "n" ? $blk(rail_bottom_y) : $blk(rail_top_y)}]
+            set ys [list $yt]
         }
-        set ys [list $yt]
         set w [net_width $net]
         set wd [expr {min(max($w, 0.3), 1.0)}]
         foreach p $points {
@@ -566,11 +762,13 @@ proc end_block {} {
         } elseif {$side eq "n"} {
             claim_wire n $net $x $wc $y1 $y2
             draw m3 [expr {$x - $wd/2}] $y1 [expr {$x + $wd/2}] $y2
-            via_stack $x $yt [expr {min($lo, 3)}] [expr {max($lo, 3)}] [expr {max($via_pad, $wd)}]
+            if {$yt ne ""} {
+                via_stack $x $yt [expr {min($lo, 3)}] [expr {max($lo, 3)}] [expr {max($via_pad, $wd)}]
+            }
         } else {
             claim_wire p $net $x $wc $y1 $y2
             draw m5 [expr {$x - $wd/2}] $y1 [expr {$x + $wd/2}] $y2
-            via_stack $x $yt $lo 5 [expr {max($via_pad, $wd)}]
+            if {$yt ne ""} {via_stack $x $yt $lo 5 [expr {max($via_pad, $wd)}]}
         }
         if {[info exists blk(track_$net)]} {lappend span_$net $x}
     }
@@ -596,12 +794,23 @@ proc end_block {} {
         } else {
             draw m4 $x1 [expr {$yt - $w/2}] $x2 [expr {$yt + $w/2}]
         }
+        puts "track $blk(name) $net: x [format %.2f $x1] to [format %.2f $x2], y [format %.2f $yt]"
     }
 
     # label the ports and rails
     foreach pt $blk(ports) {
         lassign $pt net side
         set xl [expr {$side eq "L" ? 0.2 : $xmax - 0.2}]
+        box values [grid $xl] [grid $blk(track_$net)] [grid $xl] [grid $blk(track_$net)]
+        label $net c [expr {[dict exists $blk(trunks) $net] ? "m6" : "m4"}]
+    }
+
+    # name the inner nets, so that the extracted netlist reads like the schematic
+    set port_nets {}
+    foreach pt $blk(ports) {lappend port_nets [lindex $pt 0]}
+    foreach net $blk(nets) {
+        if {$net in $port_nets || [llength [set span_$net]] == 0} continue
+        set xl [tcl::mathfunc::min {*}[set span_$net]]
         box values [grid $xl] [grid $blk(track_$net)] [grid $xl] [grid $blk(track_$net)]
         label $net c [expr {[dict exists $blk(trunks) $net] ? "m6" : "m4"}]
     }
@@ -644,46 +853,50 @@ set size(splitter) [end_block]
 # XN and XP set the delay through their capacitance and swing in opposite
 # directions, so each runs between empty slots, and their PMOS loads sit
 # over the input pair to keep both short.
-begin_block delay_cell {INP INN TAIL NREF - XN - VDD - XP - VCTRL SN SP NA NB LN LP DN1 DP1 DN2 DP2 - OUTN - OUTP} {OUTN 1.0}
+begin_block delay_cell {XN XP INP INN TAIL NREF VSS VDD VCTRL SN SP NA NB LN LP DN1 DP1 DN2 DP2 OUTN OUTP} {OUTN 1.0 XN 0.2 XP 0.2 SN 0.2 SP 0.2 LN 0.2 LP 0.2 NA 0.2 NB 0.2 TAIL 0.2}
+pack_tracks {XN XP OUTN}
 rails VSS VDD
 pin INP L
 pin INN L
 pin VCTRL L
 pin OUTP R
 pin OUTN R
-#   name type  W    L    ng rows  d    g     s
-resistor_array R 10 {{VSS VSS 1} {VDD NREF 15} {VDD XN 8} {VDD XP 8} {VSS VSS 1}}
-mos M3   n     2    0.13 2  1     XN   INP   TAIL
-mos M4   n     2    0.13 2  1     XP   INN   TAIL
-mos M7   n     1    0.3  1  1     SN   XN    VSS
-mos M9   n     1    0.3  1  1     SP   XP    VSS
-mos M1   n     1    0.5  1  1     NREF NREF  VSS
-mos M2   n     16   0.5  16 1     TAIL NREF  VSS
-mos M13  n     2    0.13 1  1     LN   SN    NA
-mos M14  n     2    0.13 1  1     NA   LP    VSS
-mos M17  n     2    0.13 1  1     LP   SP    NB
-mos M18  n     2    0.13 1  1     NB   LN    VSS
-mos M19  n     2    0.13 1  1     DN1  LP    VSS
-mos M21  n     2    0.13 1  1     DP1  LN    VSS
-mos M23  n     32   0.13 16 1     DN2  DN1   VSS
-mos M25  n     44   0.13 22 1     OUTN DN2   VSS  -dstep 5
-mos M27  n     1    0.13 1  1     DP2  DP1   VSS
-mos M29  n     1    0.13 1  1     OUTP DP2   VSS
-mos M5   p     0.7  0.35 1  1     XN   VCTRL VDD  -x @M3
-mos M6   p     0.7  0.35 1  1     XP   VCTRL VDD
-mos M8   p     2    0.3  1  1     SN   XN    VDD
-mos M10  p     2    0.3  1  1     SP   XP    VDD
-mos M11  p     2    0.13 1  1     LN   SN    VDD
-mos M12  p     2    0.13 1  1     LN   LP    VDD
-mos M15  p     2    0.13 1  1     LP   SP    VDD
-mos M16  p     2    0.13 1  1     LP   LN    VDD
-mos M20  p     8    0.13 4  1     DN1  LP    VDD
-mos M22  p     8    0.13 4  1     DP1  LN    VDD
-mos M24  p     8    0.13 4  1     DN2  DN1   VDD
-mos M26  p     220  0.13 110 2    OUTN DN2   VDD  -dstep 5 -sstep 5
-mos M28  p     2    0.13 1  1     DP2  DP1   VDD
-mos M30  p     2    0.13 1  1     OUTP DP2   VDD
-rail_link VDD p end
+#   name type  W    L    ng  rows  d    g     s
+resistor_array R1 10 {{VSS VSS 1} {VDD NREF 15} {VSS VSS 1}}
+mos M1   n     1    0.5  1   1     NREF NREF  VSS
+mos M2   n     16   0.5  16  1     TAIL NREF  VSS
+mos M7   n     1    0.3  1   1     SN   XN    VSS
+mos M3   n     2    0.13 2   1     XN   INP   TAIL
+mos M4   n     2    0.13 2   1     XP   INN   TAIL
+mos M9   n     1    0.3  1   1     SP   XP    VSS
+mos M13  n     2    0.13 1   1     LN   SN    NA   -before 1.6
+mos M14  n     2    0.13 1   1     NA   LP    VSS
+mos M17  n     2    0.13 1   1     LP   SP    NB
+mos M18  n     2    0.13 1   1     NB   LN    VSS
+mos M19  n     2    0.13 1   1     DN1  LP    VSS
+mos M21  n     2    0.13 1   1     DP1  LN    VSS
+mos M23  n     64   0.13 32  1     DN2  DN1   VSS
+mos M25  n     88   0.13 44  1     OUTN DN2   VSS  -dstep 5
+mos M27  n     1    0.13 1   1     DP2  DP1   VSS
+mos M29  n     1    0.13 1   1     OUTP DP2   VSS
+mos M8   p     2    0.3  1   1     SN   XN    VDD  -x @M7
+mos M31  p     0.8  1.42 1   1     XN   VSS   VDD
+mos M5   p     0.7  0.35 1   1     XN   VCTRL VDD  -x @M3
+mos M6   p     0.7  0.35 1   1     XP   VCTRL VDD  -x @M4
+mos M32  p     0.8  1.42 1   1     XP   VSS   VDD
+mos M10  p     2    0.3  1   1     SP   XP    VDD  -x @M9
+mos M11  p     2    0.13 1   1     LN   SN    VDD
+mos M12  p     2    0.13 1   1     LN   LP    VDD
+mos M15  p     2    0.13 1   1     LP   SP    VDD
+mos M16  p     2    0.13 1   1     LP   LN    VDD
+mos M20  p     12   0.13 6   1     DN1  LP    VDD
+mos M22  p     12   0.13 6   1     DP1  LN    VDD
+mos M24  p     16   0.13 8   1     DN2  DN1   VDD
+mos M26  p     440  0.13 220 4     OUTN DN2   VDD  -dstep 5 -sstep 5
+mos M28  p     2    0.13 1   1     DP2  DP1   VDD
+mos M30  p     2    0.13 1   1     OUTP DP2   VDD
+rail_link VDD p 1.2
+rail_link VSS n @M13
 set size(delay_cell) [end_block]
 
 # edge gate
@@ -693,8 +906,8 @@ pin A L
 pin B L
 pin Y R
 #   name type  W    L    ng rows  d    g     s
-mos M2   n     60   0.13 30 1     Y    B     VSS  -dstep 5
-mos M1   p     140  0.13 70 2     Y    B     A    -dstep 5 -sstep 5
+mos M2   n     120  0.13 60 2     Y    B     VSS  -dstep 5 -sstep 5
+mos M1   p     280  0.13 140 4    Y    B     A    -dstep 5 -sstep 5
 rail_link A p end
 set size(edge_gate) [end_block]
 
@@ -702,19 +915,22 @@ set size(edge_gate) [end_block]
 # The driver's switch and cascode rows share one column grid, shifted by a
 # finger, so that each MID wire rises straight from switch drains to cascode
 # sources and each D wire from cascode drains to the trunk.
-begin_block output_stage {D IN INB G MID VDDRF} {INB 0.6 G 1.0 MID 1.0 VSSRF 1.0 D 1.0}
+begin_block output_stage {D IN INB G VDDRF} {INB 0.6 G 1.0 MID 1.0 VSSRF 1.0 D 1.0}
 rails VSSRF VDDRF 1 2.0 6
 trunk D 6.0
+local_net MID
+pocket MID {driver_M2 driver_M3}
 pin IN L
 pin D R
 pin G R
-#   name        type  W    L    ng   rows  d    g     s
-mos buffer_M2   n     60   0.13 30   1     INB  IN    VSSRF -dstep 5
-mos buffer_M4   n     120  0.13 60   2     G    INB   VSSRF -dstep 5 -sstep 5
-mos driver_M1   n     280  0.13 140  4     MID  G     VSSRF -dstep 3 -sstep 3 -soff 4
-mos driver_M2   n     560  0.13 280  8     D    VDDRF MID   -dstep 3 -doff 3 -sstep 3 -soff 0 -above driver_M1 -xoff 0.51 -gshift 1.7
-mos buffer_M1   p     100  0.13 50   1     INB  IN    VDDRF -dstep 5
-mos buffer_M3   p     260  0.13 130  2     G    INB   VDDRF -dstep 5 -sstep 5
+#   name        type  W    L    ng   rows  d     g     s
+mos buffer_M2   n     140  0.13 70   2     INB   IN    VSSRF -dstep 5 -sstep 5
+mos buffer_M4   n     300  0.13 150  5     G     INB   VSSRF -dstep 5 -sstep 5
+mos driver_M1   n     116  0.13 58   1     MID   G     VSSRF -dstep 3
+mos driver_M2   n     560  0.13 280  5     D     VDDRF MID   -dstep 3 -doff 3 -sstep 3 -soff 0 -above driver_M1 -xoff 0.51 -gshift 1.7 -gap 1.9 -tie 1
+mos driver_M3   n     40   0.13 20   1     VDDRF D     MID   -dstep 3 -doff 1 -sstep 3 -soff 0 -above driver_M2 -gshift 3.0 -tie 1
+mos buffer_M1   p     240  0.13 120  2     INB  IN    VDDRF -dstep 5 -sstep 5
+mos buffer_M3   p     680  0.13 340  4     G    INB   VDDRF -dstep 5 -sstep 5
 rail_link VDDRF p end
 set size(output_stage) [end_block]
 
@@ -816,6 +1032,10 @@ set y_dst [at output_stage 0 $out_y IN]
 hwire [expr {$gate_x + $gate_w - 0.3}] [expr {$column_y + 0.5}] $y_src 1.0
 hwire [expr {$column_y - 0.5}] [expr {$out_x + 0.3}] $y_dst 1.0
 vwire $column_y [expr {min($y_src, $y_dst)}] [expr {max($y_src, $y_dst)}] 1.0
+
+# fill the corner between the two Metal4 runs, which can come too close for M4.b
+draw m4 [expr {$column_y - 0.5}] [expr {min($y_src, $y_dst) - 0.5}] [expr {$column_y + 0.5}] \
+    [expr {max($y_src, $y_dst) + 0.5}]
 
 # supply the splitter, the delay pair and the edge gate from two straps in each gap
 set strap_vss [expr {$split_w + 8.0}]

@@ -9,10 +9,13 @@ You set the baseband width with the 4-bit TRIM code during production test and
 read it back on the WMON pin. The block is built from sg13_lv devices of IHP
 SG13G2 and runs from 1.08 to 1.32 V over -40 to 85 C.
 
-Every figure on this page comes from transistor schematics with estimated wire
-loads; nothing is drawn or extracted yet. The figures in the results table come
-from the sign-off run of this revision (``make signoff``, which runs
-``signoff run signoff/biedgepulser.toml``), and each names its bench and corner.
+The figures on this page come from transistor schematics with estimated wire
+loads, unless a figure says that it comes from the extracted core. The core is
+drawn and passes its own DRC, LVS and core bench, but the whole circuit is
+still simulated with the core as a schematic (see Area and the pending list).
+The results table comes from the sign-off run of this revision (``make
+signoff``, which runs ``signoff run`` on ``signoff/biedgepulser.toml`` and
+``signoff/pulse_core.toml``), and each figure names its bench and corner.
 
 Pins
 ----
@@ -68,9 +71,11 @@ Pins
 DATA, RST_N and PRBS_EN are synchronous inputs: each must be stable around the
 rising edge of CLK, with the same setup and hold. After power-up, hold RST_N low
 through at least one low phase of CLK, so that the clock gate takes a known
-bit before the first falling edge. Bring VDDRF up in either order with VDD; with
-VDD at 0 the driver gate stays low (under 0.35 V during a 1 ns VDDRF ramp) and
-VDDRF draws tens of uA (bench ``supply_order``, tt and ff_cold, run once).
+bit before the first falling edge. Bring VDDRF up in either order with VDD.
+With VDD at 0 the driver gate stays under 0.48 V, no pulse leaves, and VDDRF
+draws 58 to 187 uA, most of it the gate leakage of the MOS decoupling; no
+pulse leaves when VDD then rises (bench ``supply_order`` at the five crossings
+of ``crossings.rst``, run once).
 
 Trim procedure
 --------------
@@ -86,9 +91,9 @@ Trim each part once, at the test temperature:
 
 A pulse at full height reads its FWHM this way, because the area of a
 trapezoid is its height times its width at half height. A pulse below full
-height reads short, which is why the width after trim is above 81 ps at ss_hot
-and ss_cold today (see the results). The error after trim is given in the
-results as the FWHM at the driver gate at the kept code, against 75 ps.
+height reads short, so the buffer brings every code to full height at the
+driver gate. The error after trim is given in the results as the FWHM at the
+driver gate at the kept code, against 75 ps.
 
 Results
 -------
@@ -105,31 +110,38 @@ Results
      - Bench
    * - Pulse width after trim (FWHM at the driver gate)
      - 75 +/- 6 ps
-     - 76.6 ps (+1.6)
-     - 83.7 ps (+8.7), open
-     - 84.1 ps (+9.1), open
-     - 76.1 ps (+1.1)
+     - 75.4 ps (+0.4)
+     - 73.9 ps (-1.1)
+     - 72.4 ps (-2.6)
+     - 74.8 ps (-0.2)
      - trim
    * - Kept code (WMON reading)
      -
-     - 8 (9.15 mV)
-     - 14 (8.11 mV)
-     - 5 (8.22 mV)
-     - 7 (10.00 mV)
+     - 7 (9.12 mV)
+     - 2 (7.93 mV)
+     - 6 (7.75 mV)
+     - 14 (9.89 mV)
      - trim
    * - Pulse width after trim, 16 mismatch samples
      - 75 +/- 6 ps
-     - 74.2 to 76.5 ps
+     - 72.8 to 76.1 ps
      -
      -
      -
      - trim
+   * - Width at code 0 and code 15
+     -
+     - 57.2, 102.6 ps
+     - 64.8, 140.7 ps
+     - 37.0, 128.6 ps
+     - 45.5, 77.5 ps
+     - trim
    * - Largest step between codes
      - 10 ps
-     - 3.2 ps
-     - 30.8 ps, open
-     - 7.5 ps
-     - 3.1 ps
+     - 3.7 ps
+     - 6.4 ps
+     - 7.9 ps
+     - 2.7 ps
      - trim
    * - Monotonic over 16 codes
      - yes
@@ -140,45 +152,52 @@ Results
      - trim
    * - Output amplitude
      - 0.8 Vpp
-     - 1.047 V
-     - 0.810 V
-     - 0.856 V
-     - 1.211 V
+     - 1.457 V
+     - 0.817 V
+     - 0.871 V
+     - 1.869 V
      - pulse
    * - -10 dB bandwidth
      - 4 GHz
-     - 6.14 GHz
-     - 6.02 GHz
-     - 6.52 GHz
-     - 3.93 GHz, open
+     - 7.84 GHz
+     - 8.48 GHz
+     - 8.66 GHz
+     - 7.47 GHz
      - pulse
    * - OOK margin under the mask, 16 Mb/s
      - 2 dB
-     - 6.94 dB
-     - 9.39 dB
-     - 9.68 dB
-     - 5.13 dB
+     - 6.56 dB
+     - 9.91 dB
+     - 8.90 dB
+     - 5.40 dB
      - pulse
    * - Energy per pulse at 100 MHz
      - 20 pJ (tt)
-     - 11.8 pJ
-     - 8.5 pJ
-     - 7.7 pJ
-     - 15.8 pJ
+     - 15.6 pJ
+     - 9.8 pJ
+     - 9.7 pJ
+     - 22.5 pJ
      - pulse
-   * - Largest voltage across a driver device
+   * - Largest voltage across a driver device, bulk included
      - 1.5 V
-     - 1.30 V
+     - 1.26 V
      - 1.14 V
-     - 1.23 V
-     - 1.58 V, open
+     - 1.16 V
+     - 1.46 V
+     - pulse
+   * - Peak drive current
+     -
+     - 38.6 mA
+     - 24.8 mA
+     - 28.3 mA
+     - 59.7 mA
      - pulse
    * - VDDRF droop during a pulse
      -
-     - 2.7%
-     - 2.3%
-     - 2.0%
-     - 3.1%
+     - 2.6%
+     - 1.9%
+     - 1.8%
+     - 2.9%
      - pulse
    * - OOK symbols sent wrongly (10110010)
      - 0
@@ -189,14 +208,24 @@ Results
      - ook
    * - Weakest 1 and strongest 0
      - 0.4 V, 0.04 V
-     - 1.039 V, 0.7 mV
-     - 0.802 V, 0.5 mV
-     - 0.854 V, 0.5 mV
-     - 1.202 V, 0.9 mV
+     - 1.441 V, 2.9 mV
+     - 0.817 V, 2.8 mV
+     - 0.870 V, 2.8 mV
+     - 1.856 V, 3.3 mV
      - ook
+   * - PRBS9 bits sent wrongly, first 20 at 100 MHz
+     - 0
+     - 0
+     -
+     -
+     -
+     - prbs
 
-The stretch goals are missed: 1.047 Vpp at tt against 1.2 V, and 11.8 pJ
-against 10 pJ. Open rows are on the pending list with their reasons.
+The amplitude stretch goal of 1.2 Vpp is met at tt and the energy stretch goal
+of 10 pJ is missed (15.6 pJ). The amplitude at ss_hot has 2% of margin. On the
+extracted core the trim bench at tt gives 89.0 ps at code 0 and 141.5 ps at
+code 15, so no code is within 75 +/- 6 ps yet (hand run, ``doc/layout.rst``).
+Open items are on the pending list with their reasons.
 
 The spectrum is the model's OOK power spectral density for independent
 equiprobable symbols in a 1 MHz resolution bandwidth, lines and continuous
@@ -222,10 +251,22 @@ Curves
    FWHM at the driver gate against code at the four corners, schematic
    (same run, trim bench).
 
+.. figure:: plots/filter_ac.png
+
+   Transimpedance of the filter with the driver's drain node, schematic
+   (``make block BENCH=block_filter_ac CORNER=tt``, ``doc/filter.rst``).
+
+.. figure:: plots/pulse_core_layout.png
+
+   Layout of pulse_core (``make layout-plot``, ``doc/layout.rst``).
+
 Area
 ----
 
-The block is not drawn yet, so its area is not known. The MIM capacitors of
-the schematics add up to 0.593 mm2 (``make area``), of which the decoupling
-takes 0.568 mm2 and WMON's averaging capacitor 0.023 mm2. The five filter
-inductors are lumped models and not counted.
+The drawn core (pulse_core: splitter, both delay cells, edge gate, buffer and
+driver) measures 277.9 by 95.7 um, 25,148 um2 (``signoff run
+signoff/pulse_core.toml``). The rest is not drawn yet. Its capacitors add up
+to 0.067 mm2 of thin-oxide MOS gate for the decoupling and 0.037 mm2 of MIM
+(``make area``), of which WMON's averaging capacitor takes 0.023 mm2 and the
+capacitor between VSS and VSSRF 0.011 mm2. The five filter inductors are lumped
+models and not counted.

@@ -201,10 +201,11 @@ case is on the pending list (``signoff/pending``).
      - Lowers Vpp 6 to 9%, narrows the ff_cold band to 3.93 GHz
      - Every pin of every bench reaches its load through a package feed,
        0.5 nH on WMON (``benches/board.spice``).
-     - Bench ``pulse`` at tt with 0.5 nH and 1 nH on WMON (``--at
-       lwmon=0.5n,1n``, schematic): after the pulse the rail VDDRF - VSSRF
-       moves by at most 1.2 and 1.4 mV, VSSRF and the driver gate by 5.3 and
-       6.3 mV, and Vpp is the same to 0.1 mV.
+     - Bench ``pulse`` at tt with 0.5 nH and 1 nH on WMON (``signoff sim
+       signoff/biedgepulser.toml pulse --corner tt --at lwmon=0.5n,1n``,
+       schematic): from 4 ns after the pulse the rail VDDRF - VSSRF moves by
+       at most 1.5 and 1.7 mV, VSSRF and the driver gate by 6.5 and 8.0 mV,
+       and Vpp is 1.457 and 1.454 V.
    * - V2
      - The fitted filter had a 4 GHz hump, a 5 GHz dip at -8 dB and a second
        passband near 18 to 20 GHz only 3 dB down, where the mask margin's

@@ -103,19 +103,20 @@ inductor_q10.
        cross-coupled pair between the outputs (skew under 2 ps).
    * - delay_cell (two)
      - INP INN OUTP OUTN VCTRL VDD VSS
-     - NMOS pair with a resistor-referenced tail mirror, rppd loads of 42 kohm
-       with a VCTRL-biased PMOS (0.7/0.35 um) in parallel, inverter detectors,
-       a NAND set-reset latch that times both output edges from the rising
-       internal node, and output tapers. OUTN ends in a 220u/44u stage
-       skewed for the rising edge, because it drives the gate; OUTP drives
-       only a stub and stays small after its first stage.
+     - NMOS pair with a resistor-referenced tail mirror, full-drive PMOS
+       loads (0.8/1.42 um, gate on VSS) with a VCTRL-biased PMOS
+       (0.7/0.35 um) in parallel, inverter detectors, a NAND set-reset latch
+       that times both output edges from the rising internal node, and
+       output tapers. OUTN ends in a 440u/88u stage skewed for the rising
+       edge, because it drives the gate; OUTP drives only a stub and stays
+       small after its first stage.
    * - edge_gate
      - A B Y VDD VSS
-     - PMOS 140u from A to Y, gate on B, body on A in its own well; NMOS 60u
+     - PMOS 280u from A to Y, gate on B, body on A in its own well; NMOS 120u
        from Y to VSS, gate on B.
    * - pulse_buffer
      - IN OUT VDD VSS VDDRF VSSRF
-     - Two inverters, 100u/60u and 260u/120u, both on VDDRF and VSSRF.
+     - Two inverters, 240u/140u and 680u/300u, both on VDDRF and VSSRF.
    * - driver
      - D G VDDRF VSSRF
      - Switch 116u on VSSRF, cascode 560u with its gate on VDDRF, and a 40u
@@ -125,7 +126,8 @@ inductor_q10.
    * - trim_dac
      - CODE3 CODE2 CODE1 CODE0 VTUNE VFIX VDD VSS
      - Diode PMOS replica of three load devices, rppd string of 15 unequal
-       segments (finer at the bottom codes), VFIX tap below the string,
+       segments (about 70 ohm for codes 0 to 4, 105 to 155 ohm above), VFIX
+       tap below the string,
        NMOS 16-to-1 tree, 0.94 pF on each output returned to VDD. String
        current 22 uA at tt.
    * - width_monitor
@@ -148,10 +150,12 @@ Pulse width and trim
 
 The width at the driver gate is set by the delay difference of the two cells
 and shrunk by the gate and buffer, more at the slow corners. Below a corner's
-threshold (about 72 ps of A-to-B delay at ss_hot and ss_cold) the pulse dies in
-the gate and buffer. The DAC window at tt runs from about 61 to 95 ps of
-A-to-B delay, with finer steps at the bottom codes where the gate's width
-grows fastest.
+threshold the pulse dies in the gate and buffer. The cells' loads are
+full-drive PMOS, so the window follows MOS speed as the gate and buffer do,
+and the pulse at the driver gate runs from about 57 ps at code 0 to 103 ps at
+code 15 at tt, with finer steps at the bottom codes (``corner_scale.rst``).
+The trim bench holds CLK high for 2.2 ns before the falling edge, so that the
+cells settle as they do at 100 MHz.
 
 The production trim steps TRIM from 0 to 15 with CLK at 100 MHz and DATA at 1,
 reads WMON with a meter of 10 Mohm or more after at least 10 us at each code,
@@ -184,7 +188,7 @@ less around the pulse.
      - Figures
    * - trim
      - command
-     - at a corner 16 codes, one 3.3 ns transient each; under mismatch WMON
+     - at a corner 16 codes, one 4.8 ns transient each; under mismatch WMON
        bisection (up to 5 transients)
      - width_ps, code, monotonic, max_step_ps, wmon_mv
    * - pulse

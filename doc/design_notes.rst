@@ -283,3 +283,24 @@ MIM decoupling larger than a whole die
    PMOS in their own n-well on the core domain, with the damping resistors
    kept. The 17 pF between VSS and VSSRF stays MIM, because nothing biases a
    MOS capacitor between two grounds.
+
+Merged circuit
+~~~~~~~~~~~~~~
+
+Amplitude margin at ss_hot after the pulse path met the new driver
+   The output stage was sized with the first pulse path, which kept code 13
+   at ss_hot with slow gate edges, and gave 0.96 Vpp there. The stronger
+   pulse path trims ss_hot to code 2 with a sharper gate pulse of the same
+   width, and the merged circuit gives 0.817 Vpp at ss_hot (pulse, schematic)
+   for 24.8 mA of drive, against 24.2 mA before. The row is met with 2% of
+   margin, which the extracted core's extra load will not leave. A wider
+   switch raises it but pushes the cascode past 1.5 V at ff_cold (1.52 V with
+   130u, ``notes_output.rst``), so the next step is a drive whose current
+   spreads less over the corners.
+
+Crossing runs refused for a missing core supply
+   The block configuration refuses a deck that never uses ``{vdd}`` while its
+   corners set it. The whole-circuit supply-order bench held VDD at 0 for the
+   whole run, so it now brings VDD up at 30 ns, which also shows that no pulse
+   leaves as VDD arrives. The width monitor's bench has no core supply at all
+   and is not run at the crossings.

@@ -10,7 +10,9 @@ in ``architecture.rst`` was reviewed again by a reviewer who saw only the
 specification and that document, working by hand calculation (C1 to C8). The
 first whole circuit was then read as netlists and waveforms from its sign-off
 run and its repairs checked by hand calculation against the specification
-(V1 to V8). The table keeps each case, its severity, what was done, and the bench or run that
+(V1 to V8). After those repairs the changed plan in ``architecture.rst`` was
+reviewed once more by a reviewer who saw only the specification and that
+document, working by hand calculation (E1 to E8). The table keeps each case, its severity, what was done, and the bench or run that
 covers it now. Where nothing covers a case yet, the entry says so, and the
 case is on the pending list (``signoff/pending``).
 
@@ -276,3 +278,72 @@ case is on the pending list (``signoff/pending``).
      - Each block bench and the trim and pulse benches ran once at five
        crossings on the final sizes.
      - ``doc/crossings.rst``, with each miss kept on the pending list.
+   * - E1
+     - A threshold shift of the 0.7/0.35 um tuning PMOS acts as a VTUNE shift
+       of 6 to 10 mV against a DAC span of about 37 mV, so the trimmed width
+       under mismatch may fall outside the window.
+     - Degrades margin under mismatch
+     - Confirmed in part: the 16 samples trim to 72.8 to 76.1 ps, but sample
+       5 keeps code 0, so the bottom of the window has no margin at tt. A
+       larger tuning device at the same W/L is the next step, not taken yet.
+     - Row ``pulse_width_mismatch`` (kept codes printed per sample).
+   * - E2
+     - The buffer's last stage (680u/300u) drives only the 116u switch, a
+       fan-out near 0.2, and the switched capacitance of the pulse path
+       puts the energy near the 20 pJ row.
+     - Degrades the energy margin
+     - Measured instead: 15.6 pJ at tt (limit 20 pJ). Resizing the buffer
+       to a fan-out of 3 to 4 for the lighter gate is open, and the energy
+       goal of 10 pJ is missed.
+     - Row ``energy`` at tt.
+   * - E3
+     - The lift conducts from VDDRF into MID at the start of the pulse, which
+       takes current from the cascode, and parks MID at VDDRF between pulses.
+     - Degrades amplitude at ss
+     - Not changed. The amplitude at ss_hot is 0.817 V with 2% of margin
+       (pulse, schematic), and a series device in the lift gated by the
+       buffer is a candidate for the next attempt on the drive's spread.
+     - Row ``amplitude`` at ss_hot, and ``doc/drain_budget.rst``.
+   * - E4
+     - The isolated p-well is not in the driver schematic, so its junction
+       capacitance on MID is missing from every schematic run.
+     - Degrades margin
+     - The schematic carries a 50 fF wire-load estimate from MID to VDDRF
+       for the well. The layout draws the well with its ties (n-well and
+       nBuLay on VDDRF, p-well on MID), and LVS matches the bulk nets.
+     - LVS of ``signoff/pulse_core.toml``. The whole circuit on the
+       extracted core is pending (``pulse_core_extracted``).
+   * - E5
+     - The 17 pF between VSS and VSSRF with the feeds rings near 2.2 GHz
+       with a Q of about 14, in the 1.99 to 3.1 GHz part of the mask.
+     - Degrades the spectrum margin
+     - Not seen: the spectrum of the whole 10 ns period, supply rings
+       included, keeps 5.4 to 9.9 dB under the mask at the four corners, and
+       its worst frequency is 10.6 GHz at every corner.
+     - Row ``spectrum`` at every corner.
+   * - E6
+     - The prbs bench runs at tt only, and neither latch clock gate has a
+       reset, so power-up with CLK high can send one stray pulse.
+     - Minor
+     - The register is checked on transistors at tt and against its RTL
+       model later, and the datasheet requires RST_N low through one low
+       phase of CLK after power-up (C7). The bit order of the reference was
+       confirmed by the transistor run and by the planted tap fault.
+     - Row ``prbs_function`` and ``fault_circuit``; the RTL reset test is
+       pending (``rtl_ook_gate``).
+   * - E7
+     - The extracted core is never trimmed, so the rows whose source is
+       the extracted core are judged on the schematic, and the core bench
+       holds VFIX and VTUNE from the bench instead of the DAC.
+     - Blocks the extracted rows
+     - Confirmed: on the extracted core the trim bench at tt gives 89.0 ps
+       at code 0. The window must be re-centred for the layout. The core
+       bench checks the core alone, so its control voltages come from the
+       bench.
+     - Pending item ``pulse_core_extracted``.
+   * - E8
+     - The plan states no CI time for about 200 transients.
+     - Minor
+     - Measured: each bench prints ``transients`` and ``core_minutes``, and
+       the CI time is recorded in the README.
+     - Every bench's ``core_minutes``.

@@ -272,7 +272,10 @@ Idle PRBS9 register in every whole-circuit run
    output to the level it holds after reset. The top level is the same for
    every bench. The ``prbs`` bench keeps the register as transistors, sends
    its first 20 bits at 100 MHz and checks them on OUT against the reference
-   sequence.
+   sequence. It holds 1 ps steps only around the clocks that should send a
+   pulse, which halved its run to 6.5 core-minutes. The whole CI now takes 96
+   core-minutes (29 minutes on 8 cores) in a clean clone, of which the
+   benches take 83.
 
 Decoupling
 ~~~~~~~~~~

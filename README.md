@@ -41,13 +41,13 @@ The datasheet (`doc/datasheet.rst`) has the pin table, the trim procedure and th
 
 ## Getting started
 
-You need the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`), ngspice, xschem, Python 3 with venv, and the `signoff` command. `signoff` is the project's sign-off tool: it runs the benches at every corner and holds each figure to the specification, and only a run whose last line reads `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failures that are all on the pending list (`signoff/pending`). This revision ends `SIGNOFF OPEN`, so it is not signed off.
+You need the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`), ngspice, xschem, Magic, netgen, KLayout with its Python module in `$PYTHON_EXE`, Python 3 with venv, and the `signoff` command. `signoff` is the project's sign-off tool: it runs the benches at every corner and holds each figure to the specification, and only a run whose last line reads `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failures that are all on the pending list (`signoff/pending`). In this revision `signoff run signoff/pulse_core.toml` (the drawn core alone) ends `SIGNOFF PASS`, and `signoff run signoff/biedgepulser.toml` (the whole circuit) ends `SIGNOFF OPEN`, so the block is not signed off.
 
 Run the whole circuit at typical and plot its pulse and spectrum (into `build/demo/`):
 
     make demo
 
-Run the tests and the whole sign-off, as CI does (about CI_MINUTES minutes on 8 cores, CI_CORE core-minutes):
+Run the tests and the whole sign-off, as CI does (29 minutes on 8 cores and 96 core-minutes in a clean clone, of which the benches took 83 core-minutes and the planted PRBS9 fault 9 minutes):
 
     make test
 

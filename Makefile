@@ -97,7 +97,7 @@ plots: venv
 	  $(SIGNOFF_RUN)/spec/pulse/tt/pulse/pulse doc/plots "schematic, tt"
 	$(RUN) PYTHONPATH=python python -m biedgepulser.plots trim $(SIGNOFF_RUN)/spec/trim doc/plots "schematic"
 
-# MIM area of the schematics, for the datasheet
+# capacitor area of the schematics, for the datasheet
 area: netlist venv
 	$(RUN) PYTHONPATH=python python -m biedgepulser.area $(NETLISTS)
 

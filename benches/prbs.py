@@ -25,13 +25,13 @@ def main():
 
     # run the register as transistors with PRBS_EN high
     # Only the clocks that should send a pulse get 1 ps steps. A pulse in a zero's
-    # window is still seen at the coarser step, and it costs half the run time.
+    # window is still seen at the coarser step, and the run takes 40% less time.
     pattern = prbs.prbs9(BITS)
     falls = [FIRST_FALL + CLOCK * index for index in range(BITS)]
     marks = bench.breakpoints([(fall + PULSE_WINDOW[0], fall + PULSE_WINDOW[1]) for fall, bit in zip(falls, pattern) if bit])
     text = bench.compose(HERE / "prbs.sp", {"code": CODE, "prbs": 1}, extra=marks)
     bench.run(text, folder / "prbs", "prbs")
-    t, out = waveform.read_wrdata(folder / "prbs" / "prbs", [OUT, "v(vddrf)"])[OUT]
+    t, out = waveform.read_wrdata(folder / "prbs" / "prbs", [OUT])[OUT]
 
     # judge each clock against the reference sequence
     result = ook.judge(t, out, pattern, falls, after=CLOCK - ook.BEFORE)

@@ -11,9 +11,9 @@ Vclk clk_s 0 PULSE(0 {vdd} 2n 100p 100p 4.9n 10n)
 * falling clock edge, which keeps the step under 1 ps around every pulse.
 .control
 set num_threads=1
-save out vddrf
+save out
 tran 1p 207n 0 100p
-wrdata prbs v(out) v(vddrf)
+wrdata prbs v(out)
 .endc
 
 .end

@@ -73,11 +73,11 @@ def main():
     print(f"vds_peak_v = {worst:.4f}")
 
     # drain window and drive current of the measured period
-    t_drain, drain = window(*waves[DRAIN], *PERIOD)
+    _, drain = window(*waves[DRAIN], *PERIOD)
     print(f"drain_min_v = {float(np.min(drain)):.4f}")
     print(f"drain_max_v = {float(np.max(drain)):.4f}")
     current_file = Path(os.environ.get("SIGNOFF_DIR", ".")) / "pulse" / "pulse_current"
-    t_current, current = window(*waveform.read_wrdata(current_file, [CURRENT])[CURRENT], *PERIOD)
+    _, current = window(*waveform.read_wrdata(current_file, [CURRENT])[CURRENT], *PERIOD)
     print(f"id_peak_ma = {float(np.max(current)) * 1e3:.3f}")
 
     # RF rail droop at the third pulse

@@ -272,8 +272,12 @@ Idle PRBS9 register in every whole-circuit run
    output to the level it holds after reset. The top level is the same for
    every bench. The ``prbs`` bench keeps the register as transistors, sends
    its first 20 bits at 100 MHz and checks them on OUT against the reference
-   sequence. It holds 1 ps steps only around the clocks that should send a
-   pulse, which halved its run to 6.5 core-minutes. The whole CI now takes 96
+   sequence. The stand-in first tied Q9 with the kit's sg13g2_tiehi, which
+   ngspice could not find, because the cell netlists hold only the kit cells
+   that a listed block uses; it is now a PMOS with its gate on VSS. The bench
+   holds 1 ps steps only around the clocks that should send a pulse, which
+   cut its run from 10.9 to 6.5 core-minutes on the first circuit; on the
+   final one it takes 8.9 core-minutes. The whole CI now takes 96
    core-minutes (29 minutes on 8 cores) in a clean clone, of which the
    benches take 83.
 

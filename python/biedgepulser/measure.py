@@ -1,5 +1,7 @@
 """Pulse measurements"""
 
+import itertools
+
 import numpy as np
 from scipy import optimize
 
@@ -268,27 +270,23 @@ def terminal_stress(devices, nodes):
     length = None
     peaks = {}
     for device, terminals in devices.items():
-        names = list(terminals)
-        if len(names) < 2:
+        if len(terminals) < 2:
             raise ValueError(f"{device} has fewer than two terminals")
-        for first in range(len(names)):
-            for second in range(first + 1, len(names)):
-                a, b = terminals[names[first]], terminals[names[second]]
-                if a == b:
-                    continue
-                for node in (a, b):
-                    if node not in nodes:
-                        raise ValueError(f"no samples of node {node} for {device}")
-                va = np.asarray(nodes[a], dtype=float)
-                vb = np.asarray(nodes[b], dtype=float)
-                if va.ndim != 1 or va.shape != vb.shape or len(va) == 0:
+        for first, second in itertools.combinations(terminals, 2):
+            a, b = terminals[first], terminals[second]
+            if a == b:
+                continue
+            for node in (a, b):
+                if node not in nodes:
+                    raise ValueError(f"no samples of node {node} for {device}")
+                values = np.asarray(nodes[node], dtype=float)
+                if values.ndim != 1 or len(values) == 0 or len(values) != (length or len(values)):
                     raise ValueError(f"nodes {a} and {b} are not records of one length")
-                if length is not None and len(va) != length:
-                    raise ValueError(f"node {a} has {len(va)} samples, not {length}")
-                length = len(va)
-                if not (np.all(np.isfinite(va)) and np.all(np.isfinite(vb))):
-                    raise ValueError(f"node {a} or {b} holds a value that is not finite")
-                peaks[f"{device} {names[first]}-{names[second]}"] = float(np.max(np.abs(va - vb)))
+                if not np.all(np.isfinite(values)):
+                    raise ValueError(f"node {node} holds a value that is not finite")
+                length = len(values)
+            difference = np.asarray(nodes[a], dtype=float) - np.asarray(nodes[b], dtype=float)
+            peaks[f"{device} {first}-{second}"] = float(np.max(np.abs(difference)))
     if not peaks:
         raise ValueError("every device has all its terminals on one node")
     return peaks, max(peaks.values())

@@ -47,7 +47,7 @@ Run the whole circuit at typical and plot its pulse and spectrum (into `build/de
 
     make demo
 
-Run the tests and the whole sign-off, as CI does (29 minutes on 8 cores and 96 core-minutes in a clean clone, of which the benches took 83 core-minutes and the planted PRBS9 fault 9 minutes):
+Run the tests and the whole sign-off, as CI does (26 minutes on 8 cores and 93 core-minutes in a clean clone, of which the benches took 81 core-minutes and the planted PRBS9 fault 8 minutes):
 
     make test
 

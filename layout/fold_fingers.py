@@ -5,6 +5,7 @@ import sys
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 TOTALS = ("w", "ad", "as", "pd", "ps")
+HIERARCHICAL = re.compile(r"(?<![\w.=#])([A-Za-z_][\w#]*(?:\.[\w#]+)+)")
 
 
 def number(text):
@@ -32,13 +33,27 @@ def fold(line):
     return " ".join(folded)
 
 
+def underscore(line, names):
+    # Magic joins the path of a flattened net with dots (Xfixed.XN), while a
+    # probe of an extracted cell names it with underscores (xfixed_xn).
+    if line.startswith("*"):
+        return line
+    renamed = HIERARCHICAL.sub(lambda match: match[1].replace(".", "_"), line)
+    for old, new in zip(line.split()[1:], renamed.split()[1:]):
+        if "=" not in old and names.setdefault(new.lower(), old) != old:
+            raise ValueError(f"{old} and {names[new.lower()]} both become {new}")
+    return renamed
+
+
 def main(source, target):
     devices = fingers = 0
     lines = []
     joined = set()
+    names = {}
     for line in open(source):
         line = re.sub(r"\s*\$.*", "", line.rstrip("\n"))
         line = re.sub(r"^\.subckt pulse_core_flat ", ".subckt pulse_core ", line)
+        line = underscore(line, names)
         words = line.split()
         if re.match(r"X\S* .* sg13_lv_[np]mos ", line):
             line = fold(line)

@@ -51,3 +51,36 @@ def test_netlist_is_renamed_folded_and_tied(tmp_path):
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(OSError):
         fold_fingers.main(tmp_path / "none.spice", tmp_path / "out.spice")
+
+
+def test_hierarchical_nets_take_underscores():
+    names = {}
+    line = "X7 D VDDRF Xout.driver_M3_0.D0 Xfixed.XN sg13_lv_nmos ad=1.064e-10 w=0.00056 l=0.13u ng=280"
+    renamed = fold_fingers.underscore(line, names).split()
+    assert renamed[3:5] == ["Xout_driver_M3_0_D0", "Xfixed_XN"]
+    assert renamed[6:] == ["ad=1.064e-10", "w=0.00056", "l=0.13u", "ng=280"]
+    assert fold_fingers.underscore("C3 Xfixed.R1.R2_9 VSS 24.4698f", names) == "C3 Xfixed_R1_R2_9 VSS 24.4698f"
+    assert fold_fingers.underscore("* created from pulse_core_flat.ext", names) == "* created from pulse_core_flat.ext"
+
+
+def test_nets_joined_by_underscores_fail():
+    names = {}
+    fold_fingers.underscore("C0 Xfixed_XN VSS 1f", names)
+    with pytest.raises(ValueError):
+        fold_fingers.underscore("C1 Xfixed.XN VSS 1f", names)
+    names = {}
+    fold_fingers.underscore("C1 Xfixed.XN VSS 1f", names)
+    with pytest.raises(ValueError):
+        fold_fingers.underscore("C0 Xfixed_XN VSS 1f", names)
+
+
+def test_netlist_nets_are_renamed(tmp_path):
+    source = tmp_path / "magic.spice"
+    source.write_text("* flat\n.subckt pulse_core_flat D G VSS\n"
+                      "X0 D G Xdriver.MID VSS sg13_lv_nmos w=0.5u l=0.13u M=2\n"
+                      "C0 Xdriver.MID VSS 1f\n.ends\n")
+    target = tmp_path / "pulse_core.spice"
+    fold_fingers.main(source, target)
+    lines = target.read_text().split("\n")
+    assert lines[2].split()[3] == "Xdriver_MID"
+    assert lines[3] == "C0 Xdriver_MID VSS 1f"

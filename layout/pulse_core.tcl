@@ -1082,6 +1082,15 @@ port_label VDDRF m6 [expr {$out_x + 0.2}] [expr {$out_y + $rail_top - $height/2 
 # VSSRF is taken at the driver end of its rail, beside D, to keep the pulse loop short
 port_label VSSRF m6 [expr {$out_x + $out_w - 2.2}] [expr {$out_y + 0.05}] [expr {$out_x + $out_w - 0.2}] \
     [expr {$out_y + $height - 0.05}]
+
+# name MID as the extracted netlist will call it, on a pad of its first Metal3 riser
+# The terms still hold the output stage's, the last block drawn, in its own coordinates.
+lassign [lsearch -inline -index 1 $blk(terms) MID] side net x_mid y_mid
+set x_mid [expr {$out_x + $x_mid}]
+set y_mid [expr {$out_y + $y_mid}]
+draw m3 [expr {$x_mid - 0.2}] [expr {$y_mid - 0.2}] [expr {$x_mid + 0.2}] [expr {$y_mid + 0.2}]
+box values [grid $x_mid] [grid $y_mid] [grid $x_mid] [grid $y_mid]
+label Xdriver_MID c m3
 save pulse_core
 
 # write the views

@@ -83,3 +83,46 @@ def test_compose_refuses_extra_lines_without_a_control_block(tmp_path, header):
     assert "R1 a 0 1k" in bench.compose(deck, header=header, netlist="n")
     with pytest.raises(ValueError):
         bench.compose(deck, header=header, netlist="n", extra=["Vmark mark 0 0"])
+
+
+def views(tmp_path, core):
+    """A deck with one top instance and a netlist whose pulse_core is the given text, the extracted view first"""
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(core + ".subckt driver D G VDDRF VSSRF\nXM2 D VDDRF mid mid sg13_lv_nmos w=1u\n.ends\n")
+    top = tmp_path / "top.spice"
+    top.write_text(".subckt biedgepulser IN D\nXcore IN D pulse_core\n.ends\n"
+                   ".subckt pulse_core IN D\nXdriver D IN VDDRF VSSRF driver\n.ends\n")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* probe deck\n.include top.spice\nXdut in d biedgepulser\n.control\n"
+                    "save xdut.xcore.xdriver.mid @n.xdut.xcore.xdriver.xm2.nsg13_lv_nmos[ids] xdut.d\n"
+                    "wrdata probe v(xdut.xcore.xfixed.xn) v(xdut.xother.mid)\n.endc\n.end\n")
+    return deck, netlist
+
+
+SCHEMATIC = ".subckt pulse_core IN D\nXdriver D IN VDDRF VSSRF driver\nXfixed IN a delay_cell\n.ends\n"
+EXTRACTED = ".subckt pulse_core IN D\nX0 D IN Xdriver_MID VSS sg13_lv_nmos w=1u\nC0 Xfixed_XN VSS 1f\n.ends\n"
+
+
+def test_probes_keep_their_path_on_the_schematic(tmp_path, header):
+    deck, netlist = views(tmp_path, SCHEMATIC)
+    text = bench.compose(deck, header=header, netlist=str(netlist))
+    assert "save xdut.xcore.xdriver.mid @n.xdut.xcore.xdriver.xm2.nsg13_lv_nmos[ids] xdut.d" in text
+    assert "wrdata probe v(xdut.xcore.xfixed.xn) v(xdut.xother.mid)" in text
+
+
+def test_probes_join_their_path_in_an_extracted_cell(tmp_path, header):
+    deck, netlist = views(tmp_path, EXTRACTED)
+    text = bench.compose(deck, header=header, netlist=str(netlist))
+    assert "save xdut.xcore.xdriver_mid @n.xdut.xcore.xdriver.xm2.nsg13_lv_nmos[ids] xdut.d" in text
+    assert "wrdata probe v(xdut.xcore.xfixed_xn) v(xdut.xother.mid)" in text
+
+
+def test_subcircuits_keep_the_first_definition(tmp_path):
+    deck, netlist = views(tmp_path, EXTRACTED)
+    cells = bench.subcircuits(f'.include "{netlist}"\n.include "{deck}"\n')
+    assert cells[""] == {"xdut": "biedgepulser"}
+    assert cells["biedgepulser"] == {"xcore": "pulse_core"}
+    assert cells["pulse_core"] == {"x0": "sg13_lv_nmos"}
+    assert cells["driver"] == {"xm2": "sg13_lv_nmos"}
+    cells = bench.subcircuits(f'.include "{deck}"\n.include "{netlist}"\n')
+    assert cells["pulse_core"] == {"xdriver": "driver"}

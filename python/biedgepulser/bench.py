@@ -8,8 +8,76 @@ from pathlib import Path
 
 from . import trim, waveform
 
+PROBE = re.compile(r"(?<![\w.@])(x\w*(?:\.[\w#]+)+)", re.I)
 FAILURE = re.compile(r"^\s*(error\b|fatal\b)|error:|timestep too small|simulation\(s\) aborted|"
                      r"no such vector|is not available|could not find|unable to open|undefined parameter", re.I | re.M)
+
+
+def subcircuits(text, folder="."):
+    """The instances of every subcircuit in a deck, as {cell: {instance: cell}}, with the top level under "".
+
+    Included files are read where they stand, and a cell keeps its first
+    definition, as in ngspice. Names are in lower case.
+    """
+    cells, seen = {}, set()
+
+    def read(text, folder):
+        inside, kept, control = "", True, False
+        for line in re.sub(r"\n\s*\+", " ", text).split("\n"):
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            first = words[0].lower()
+            if first == ".control":
+                control = True
+            elif first == ".endc":
+                control = False
+            elif control:
+                continue
+            elif first == ".include" and len(words) > 1:
+                path = (Path(folder) / words[1].strip("'\"")).resolve()
+                # ngspice reports a missing file itself
+                if path not in seen and path.is_file():
+                    seen.add(path)
+                    read(path.read_text(), path.parent)
+            elif first == ".subckt" and len(words) > 1:
+                inside, kept = words[1].lower(), words[1].lower() not in cells
+                cells.setdefault(inside, {})
+            elif first == ".ends":
+                inside, kept = "", True
+            elif first[0] == "x" and kept:
+                nodes = [word for word in words[1:] if "=" not in word]
+                if nodes:
+                    cells.setdefault(inside, {})[first] = nodes[-1].lower()
+
+    read(text, folder)
+    return cells
+
+
+def flat_probes(text, cells):
+    """The text with each probe that passes through a flattened cell renamed as signoff names its nets.
+
+    A cell is taken as flattened where the netlist defines it with no
+    instance of a cell of the deck's own and without the instance that the
+    probe goes through. The rest of the path is then joined with underscores,
+    so xdut.xcore.xdriver.mid becomes xdut.xcore.xdriver_mid once pulse_core
+    is extracted.
+    """
+    flat = {name for name, inner in cells.items() if name and not set(inner.values()) & set(cells)}
+
+    def rename(match):
+        parts = match[1].split(".")
+        cell = ""
+        for depth, part in enumerate(parts[:-1]):
+            if part.lower() in cells.get(cell, {}):
+                cell = cells[cell][part.lower()]
+            elif cell in flat:
+                return ".".join(parts[:depth] + ["_".join(parts[depth:])])
+            else:
+                break
+        return match[1]
+
+    return PROBE.sub(rename, text)
 
 
 def compose(deck, params=None, header=None, netlist=None, extra=()):
@@ -19,7 +87,8 @@ def compose(deck, params=None, header=None, netlist=None, extra=()):
     corner's parameters override the defaults a deck keeps for runs by hand.
 
     header and netlist default to $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Lines in
-    extra go in ahead of the control block.
+    extra go in ahead of the control block. Probes of inner nets follow the
+    view of each cell in the netlist (see flat_probes).
     """
     deck = Path(deck).resolve()
     header = header or os.environ.get("SIGNOFF_HEADER")
@@ -51,7 +120,12 @@ def compose(deck, params=None, header=None, netlist=None, extra=()):
     except OSError as error:
         raise ValueError(f"can't read the corner header {header}: {error}") from error
     parameters = [f".param {name}={value}" for name, value in (params or {}).items()]
-    return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', *body, *corner, *parameters, ".end", ""])
+    includes = [f'.include "{header}"', f'.include "{netlist}"']
+
+    # name inner nets of extracted cells as the netlist does
+    cells = subcircuits("\n".join(includes + body))
+    body = [line if line.lstrip().lower().startswith(".include") else flat_probes(line, cells) for line in body]
+    return "\n".join([lines[0], *includes, *body, *corner, *parameters, ".end", ""])
 
 
 def run(text, folder, name):

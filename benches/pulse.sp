@@ -8,12 +8,12 @@ Vrst rst_s 0 PWL(0 0 0.2n 0 0.3n {vdd})
 Vdata data_s 0 {vdd}
 Vclk clk_s 0 PULSE(0 {vdd} 1n 100p 100p 4.9n 10n)
 
-* MID is also the bulk of the cascode and the lift, VSSRF the bulk of the switch, and the cascode channel current is the drive
+* MID is also the bulk of the cascode and the lift, VSSRF the bulk of the switch, and the drain strap carries the drive
 .control
 set num_threads=1
-save @n.xdut.xcore.xdriver.xm2.nsg13_lv_nmos[ids] out xdut.gate xdut.drain xdut.xcore.xdriver.mid vddrf vssrf vdd vss vvdd#branch vvddrf#branch vdd_pin vddrf_pin
+save @r.xdut.xrw_drain.r1[i] out xdut.gate xdut.drain xdut.xcore.xdriver.mid vddrf vssrf vdd vss vvdd#branch vvddrf#branch vdd_pin vddrf_pin
 tran 1p 36n 0 1p
-wrdata pulse_current @n.xdut.xcore.xdriver.xm2.nsg13_lv_nmos[ids]
+wrdata pulse_current @r.xdut.xrw_drain.r1[i]
 wrdata pulse v(out) v(xdut.gate) v(xdut.drain) v(xdut.xcore.xdriver.mid) v(vddrf) v(vssrf) v(vdd_pin) i(vvdd) v(vddrf_pin) i(vvddrf)
 .endc
 

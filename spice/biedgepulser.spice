@@ -22,8 +22,10 @@ Xmonitor gate WMON VSSRF width_monitor
 
 * bandpass filter from the drain to the pad
 * The drain strap to the filter carries the full pulse current, so it is wide and loads the drain.
+* Its resistance is taken as three squares of 6 um TopMetal1 at 18 mohm per square.
 XCw_drain drain VSSRF cparasitic c=30f
-Xfilter drain OUT VDDRF VSSRF bessel_filter
+XRw_drain filter_in drain Rparasitic r=0.05
+Xfilter filter_in OUT VDDRF VSSRF bessel_filter
 XCw_out OUT VSSRF cparasitic c=20f
 
 * on-chip decoupling

@@ -19,8 +19,13 @@ at ff_cold, and it keeps the stress under 1.5 V.
 
 Every figure comes from the schematic, in the ``pulse`` bench at the trimmed
 code (run ``build/sim/pulse_final``, ``signoff sim signoff/biedgepulser.toml
-pulse --corner tt,ss_hot,ss_cold,ff_cold``). The drive is the channel current
-of the cascode, and the drain figures are from the measured period.
+pulse --corner tt,ss_hot,ss_cold,ff_cold``). The drive in this table is the
+channel current of the cascode, and the drain figures are from the measured
+period. The bench now reads the drive as the current in the drain strap into
+the filter (``XRw_drain``), which also carries the charge of the drain
+capacitance and so peaks about 40 ps after the channel current. At tt it
+peaks at 43.5 mA (run ``build/sim/pulse_sch``), where the channel current
+peaks at 38.6 mA (run ``build/sim/pulse_sch0``, without the strap).
 
 .. list-table:: Drive, drain and amplitude (schematic, pulse)
    :header-rows: 1

@@ -184,3 +184,47 @@ The whole-circuit trim on the extracted core
     before the extracted core can be trimmed to 75 ps. The merged extraction
     costs no more than the schematic did before the resize (8.4
     core-minutes).
+
+Inner probes and the drive current were missing on the extracted core
+    The pulse bench at tt, with the extracted core in place of its schematic
+    (the configuration copy under ``build/`` described above), stopped with
+    'no such vector' for ``xdut.xcore.xdriver.mid`` and for
+    ``@n.xdut.xcore.xdriver.xm2.nsg13_lv_nmos[ids]`` (run
+    ``build/sim/pulse_ext0``). Magic names a flattened net by its path joined
+    with dots (``Xfixed.XN``) and an unlabelled net after a device terminal,
+    so MID, which is drawn inside the combined buffer and driver cell
+    ``Xout``, came out as ``Xout.driver_M3_0.D0``. signoff renames probes of
+    an extracted cell only in plain decks, and a command bench composes its
+    own deck. The cascode has no name of its own in an extracted cell either.
+    Fix: ``layout/fold_fingers.py`` joins each net's path with underscores,
+    the top cell labels MID as ``Xdriver_MID``, and
+    ``biedgepulser.bench.compose`` joins the rest of a probe's path with
+    underscores where it passes through a cell that the netlist defines flat.
+    The drive is read from the drain strap to the filter, which
+    ``spice/biedgepulser.spice`` models as the kit's wire resistance
+    (``XRw_drain``, 0.05 ohm), so the same vector exists on both views.
+
+    The pulse bench at tt then printed every figure on both views:
+
+    ==================  ==========================  ==========================
+    Figure              Schematic (``pulse_sch``)   Extracted core (``pulse_ext``)
+    ==================  ==========================  ==========================
+    Trimmed code        7, 75.43 ps                 0, 88.97 ps
+    vpp                 1.4545 V                    1.4359 V
+    bw10_ghz            7.840 GHz                   6.973 GHz
+    mask_margin_db      6.59 dB                     6.91 dB
+    energy_pj           15.566 pJ                   18.141 pJ
+    vds_peak_v          1.2552 V                    1.2455 V
+    drain_min_v         0.3255 V                    0.3383 V
+    drain_max_v         2.2079 V                    2.2298 V
+    id_peak_ma          43.521 mA                   46.151 mA
+    droop_pct           2.601                       3.011
+    ==================  ==========================  ==========================
+
+    The extracted core cannot be trimmed below 88.97 ps, so its pulse is wider
+    and its band narrower than the schematic's at the trimmed code.
+
+    With the label, ``signoff run signoff/pulse_core.toml`` still ends
+    SIGNOFF PASS with DRC clean and LVS matched, and the core bench gives
+    118.3 ps at tt, 240.5 ps at ss_hot, 241.3 ps at ss_cold and 55.9 ps at
+    ff_cold, as before.

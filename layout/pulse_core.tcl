@@ -1083,7 +1083,7 @@ port_label VDDRF m6 [expr {$out_x + 0.2}] [expr {$out_y + $rail_top - $height/2 
 port_label VSSRF m6 [expr {$out_x + $out_w - 2.2}] [expr {$out_y + 0.05}] [expr {$out_x + $out_w - 0.2}] \
     [expr {$out_y + $height - 0.05}]
 
-# name MID as the extracted netlist will call it, on a pad of its first Metal3 riser
+# name MID as the extracted netlist will call it, on the Metal3 pad of one of its terminals
 # The terms still hold the output stage's, the last block drawn, in its own coordinates.
 lassign [lsearch -inline -index 1 $blk(terms) MID] side net x_mid y_mid
 set x_mid [expr {$out_x + $x_mid}]

@@ -77,15 +77,15 @@ layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/pulse_core.gds doc/plots/pulse_core_layout.png
 
 # one bench at one corner, for example make sim BENCH=pulse CORNER=ss_hot
-sim: netlist venv
+sim: netlist venv layout pex
 	$(RUN) signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
-# one block bench or crossing on the schematics, for example make block BENCH=block_output CORNER=ss_bcs_cold
-block: netlist venv
+# one block bench or crossing, for example make block BENCH=block_output CORNER=ss_bcs_cold
+block: netlist venv layout pex
 	$(RUN) signoff sim benches/blocks.toml $(BENCH) --corner $(CORNER) --out build/blocks/$(BENCH) --samples 0
 
 # the whole circuit at typical, with its pulse and spectrum
-demo: netlist venv
+demo: netlist venv layout pex
 	$(RUN) signoff sim $(CONFIG) pulse --corner tt --samples 0
 	$(RUN) PYTHONPATH=python python -m biedgepulser.plots pulse \
 	  build/signoff/biedgepulser.sim.pulse/spec/pulse/tt/pulse/pulse build/demo "schematic, tt"

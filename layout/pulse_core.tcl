@@ -864,7 +864,7 @@ pin OUTN R
 #   name type  W    L    ng  rows  d    g     s
 resistor_array R1 10 {{VSS VSS 1} {VDD NREF 15} {VSS VSS 1}}
 mos M1   n     1    0.5  1   1     NREF NREF  VSS
-mos M2   n     16   0.5  16  1     TAIL NREF  VSS
+mos M2   n     24   0.5  24  1     TAIL NREF  VSS
 mos M7   n     1    0.3  1   1     SN   XN    VSS
 mos M3   n     2    0.13 2   1     XN   INP   TAIL
 mos M4   n     2    0.13 2   1     XP   INN   TAIL
@@ -880,10 +880,10 @@ mos M25  n     88   0.13 44  1     OUTN DN2   VSS  -dstep 5
 mos M27  n     1    0.13 1   1     DP2  DP1   VSS
 mos M29  n     1    0.13 1   1     OUTP DP2   VSS
 mos M8   p     2    0.3  1   1     SN   XN    VDD  -x @M7
-mos M31  p     0.8  1.42 1   1     XN   VSS   VDD
-mos M5   p     0.7  0.35 1   1     XN   VCTRL VDD  -x @M3
-mos M6   p     0.7  0.35 1   1     XP   VCTRL VDD  -x @M4
-mos M32  p     0.8  1.42 1   1     XP   VSS   VDD
+mos M31  p     1.2  1.42 1   1     XN   VSS   VDD
+mos M5   p     1.05 0.35 1   1     XN   VCTRL VDD  -x @M3
+mos M6   p     1.05 0.35 1   1     XP   VCTRL VDD  -x @M4
+mos M32  p     1.2  1.42 1   1     XP   VSS   VDD
 mos M10  p     2    0.3  1   1     SP   XP    VDD  -x @M9
 mos M11  p     2    0.13 1   1     LN   SN    VDD
 mos M12  p     2    0.13 1   1     LN   LP    VDD
@@ -924,13 +924,13 @@ pin IN L
 pin D R
 pin G R
 #   name        type  W    L    ng   rows  d     g     s
-mos buffer_M2   n     140  0.13 70   2     INB   IN    VSSRF -dstep 5 -sstep 5
-mos buffer_M4   n     300  0.13 150  5     G     INB   VSSRF -dstep 5 -sstep 5
+mos buffer_M2   n     88   0.13 44   2     INB   IN    VSSRF -dstep 5 -sstep 5
+mos buffer_M4   n     110  0.13 55   5     G     INB   VSSRF -dstep 5 -sstep 5
 mos driver_M1   n     116  0.13 58   1     MID   G     VSSRF -dstep 3
 mos driver_M2   n     560  0.13 280  5     D     VDDRF MID   -dstep 3 -doff 3 -sstep 3 -soff 0 -above driver_M1 -xoff 0.51 -gshift 1.7 -gap 1.9 -tie 1
 mos driver_M3   n     40   0.13 20   1     VDDRF D     MID   -dstep 3 -doff 1 -sstep 3 -soff 0 -above driver_M2 -gshift 3.0 -tie 1
-mos buffer_M1   p     240  0.13 120  2     INB  IN    VDDRF -dstep 5 -sstep 5
-mos buffer_M3   p     680  0.13 340  4     G    INB   VDDRF -dstep 5 -sstep 5
+mos buffer_M1   p     160  0.13 80   2     INB  IN    VDDRF -dstep 5 -sstep 5
+mos buffer_M3   p     240  0.13 120  4     G    INB   VDDRF -dstep 5 -sstep 5
 rail_link VDDRF p end
 set size(output_stage) [end_block]
 

@@ -4,8 +4,8 @@
 
 * split the gated clock
 Xsplit IN in_p in_n VDD VSS splitter
-XCw_in_p in_p VSS cparasitic c=6f
-XCw_in_n in_n VSS cparasitic c=6f
+XCw_in_p in_p VSS cparasitic c=25f
+XCw_in_n in_n VSS cparasitic c=25f
 
 * matched delay pair, fixed and tuned
 Xfixed in_p in_n fixed_p a VFIX VDD VSS delay_cell
@@ -17,9 +17,9 @@ XCw_fixed_p fixed_p VSS cparasitic c=3f
 XCw_tuned_p tuned_p VSS cparasitic c=3f
 
 * combine the edges
-* The A and B routes are drawn to equal length, so they get equal wire loads.
-XCw_a a VSS cparasitic c=3f
-XCw_b b VSS cparasitic c=3f
+* A and B are mostly the drain straps of the output tapers beside their VDD straps, and A also carries the edge gate's n-well.
+XCw_a a VSS cparasitic c=210f
+XCw_b b VSS cparasitic c=180f
 Xgate a b y VDD VSS edge_gate
 
 * buffer the pulse onto the driver gate

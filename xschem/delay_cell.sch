@@ -23,12 +23,12 @@ C {lab_pin.sym} 180 -330 2 0 {name=l4 lab=NREF}
 C {lab_pin.sym} 180 -300 2 0 {name=l5 lab=VSS}
 C {lab_pin.sym} 180 -270 2 0 {name=l6 lab=VSS}
 T {W = 1u, L = 0.5u   reference diode, one tail finger} 40 -230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -300 0 0 {name=M2 l=0.5u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -300 0 0 {name=M2 l=0.5u w=24u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 -300 0 0 {name=l7 lab=NREF}
 C {lab_pin.sym} 420 -330 2 0 {name=l8 lab=TAIL}
 C {lab_pin.sym} 420 -300 2 0 {name=l9 lab=VSS}
 C {lab_pin.sym} 420 -270 2 0 {name=l10 lab=VSS}
-T {W = 16u, ng = 16   16 fingers of the reference, about 150 uA at tt and 85 uA at ss_cold, well above the load current} 300 -180 0 0 0.2 0.2 {}
+T {W = 24u, ng = 24   24 fingers of the reference, about 225 uA at tt and 130 uA at ss_cold, well above the load current} 300 -180 0 0 0.2 0.2 {}
 T {L = 0.5u            mirror accuracy} 300 -155 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -480 0 0 {name=M3 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 -480 0 0 {name=l11 lab=INP}
@@ -41,37 +41,37 @@ C {lab_pin.sym} 660 -510 2 0 {name=l16 lab=XP}
 C {lab_pin.sym} 660 -450 2 0 {name=l17 lab=TAIL}
 C {lab_pin.sym} 660 -480 2 0 {name=l18 lab=VSS}
 T {W = 2u, L = 0.13u   full tail switched with the low node under 0.1 V} 380 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 -760 0 0 {name=M31 l=1.42u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 -760 0 0 {name=M31 l=1.42u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 400 -760 0 0 {name=l135 lab=VSS}
 C {lab_pin.sym} 440 -760 2 0 {name=l136 lab=VDD}
 C {lab_pin.sym} 440 -790 2 0 {name=l19 lab=VDD}
 C {lab_pin.sym} 440 -730 2 0 {name=l20 lab=XN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 660 -760 0 0 {name=M32 l=1.42u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 -760 0 0 {name=M32 l=1.42u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 -760 0 0 {name=l137 lab=VSS}
 C {lab_pin.sym} 680 -760 2 0 {name=l138 lab=VDD}
 C {lab_pin.sym} 680 -790 2 0 {name=l21 lab=VDD}
 C {lab_pin.sym} 680 -730 2 0 {name=l22 lab=XP}
-T {W = 0.8u, L = 1.42u   fixed load, gate on VSS, carries most of the charging current at full drive like an inverter, so the delay follows MOS speed as the edge gate and buffer do} 380 -680 0 0 0.2 0.2 {}
+T {W = 1.2u, L = 1.42u   fixed load, gate on VSS, carries most of the charging current at full drive like an inverter, so the delay follows MOS speed as the edge gate and buffer do} 380 -680 0 0 0.2 0.2 {}
 T {W/L sets the window, 69 to 108 ps at tt, and the long channel keeps its mismatch near that of the detectors} 380 -655 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -920 0 0 {name=M5 l=0.35u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -920 0 0 {name=M5 l=0.35u w=1.05u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 -920 0 0 {name=l23 lab=VCTRL}
 C {lab_pin.sym} 420 -950 2 0 {name=l24 lab=VDD}
 C {lab_pin.sym} 420 -920 2 0 {name=l25 lab=VDD}
 C {lab_pin.sym} 420 -890 2 0 {name=l26 lab=XN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 -920 0 0 {name=M6 l=0.35u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 -920 0 0 {name=M6 l=0.35u w=1.05u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -920 0 0 {name=l27 lab=VCTRL}
 C {lab_pin.sym} 660 -950 2 0 {name=l28 lab=VDD}
 C {lab_pin.sym} 660 -920 2 0 {name=l29 lab=VDD}
 C {lab_pin.sym} 660 -890 2 0 {name=l30 lab=XP}
-T {W = 0.7u, L = 0.35u   tuned load, equal to one finger of the DAC replica} 380 -860 0 0 0.2 0.2 {}
+T {W = 1.05u, L = 0.35u  tuned load, equal to one finger of the DAC replica} 380 -860 0 0 0.2 0.2 {}
 T {L = 0.35u            shorter L lowers the cold corner scale, longer L lowers mismatch} 380 -835 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 -620 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 800 -620 0 0 {name=C1 model=cparasitic C=6f spiceprefix=X}
 C {lab_pin.sym} 800 -650 2 0 {name=l31 lab=XN}
 C {lab_pin.sym} 800 -590 2 0 {name=l32 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 880 -620 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 880 -620 0 0 {name=C2 model=cparasitic C=6f spiceprefix=X}
 C {lab_pin.sym} 880 -650 2 0 {name=l33 lab=XP}
 C {lab_pin.sym} 880 -590 2 0 {name=l34 lab=VSS}
-T {route of XN and XP, 2 fF each} 760 -560 0 0 0.2 0.2 {}
+T {route of XN and XP, 6 fF each (drawn core)} 760 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -920 0 0 {name=M8 l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 -920 0 0 {name=l35 lab=XN}
 C {lab_pin.sym} 1020 -950 2 0 {name=l36 lab=VDD}

@@ -47,15 +47,15 @@ toward VDDRF within tens of ps, so the cascode drain-source voltage follows its 
 of the full drain peak. It loads D (about 30 fF, inside the drain node taken out of Cp1) and not the gate.} 120 190 0 0 0.2 0.2 {}
 
 T {wire loads} 600 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 620 -200 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 620 -200 0 0 {name=C1 model=cparasitic C=180f spiceprefix=X}
 C {lab_pin.sym} 620 -230 0 1 {name=l9 lab=MID}
 C {lab_pin.sym} 620 -170 0 1 {name=l10 lab=VSSRF}
-C {sg13g2_pr/cap_cpara.sym} 740 -200 0 0 {name=C2 model=cparasitic C=40f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 740 -200 0 0 {name=C2 model=cparasitic C=170f spiceprefix=X}
 C {lab_pin.sym} 740 -230 0 1 {name=l11 lab=D}
 C {lab_pin.sym} 740 -170 0 1 {name=l12 lab=VSSRF}
 C {sg13g2_pr/cap_cpara.sym} 860 -200 0 0 {name=C3 model=cparasitic C=50f spiceprefix=X}
 C {lab_pin.sym} 860 -230 0 1 {name=l17 lab=VDDRF}
 C {lab_pin.sym} 860 -170 0 1 {name=l18 lab=MID}
-T {C = 10f   MID strap between the devices} 600 -140 0 0 0.2 0.2 {}
-T {C = 40f   D route to the filter} 600 -115 0 0 0.2 0.2 {}
+T {C = 180f  MID straps between the switch and cascode rows (drawn core)} 600 -140 0 0 0.2 0.2 {}
+T {C = 170f  D trunk to the filter (drawn core)} 600 -115 0 0 0.2 0.2 {}
 T {C = 50f   estimate of the cascode p-well to nBuLay junction, about 500 um2} 600 -90 0 0 0.2 0.2 {}

@@ -31,7 +31,7 @@ T {W = 120u, ng = 60   ends the pulse in about 30 ps against M1, which B turns o
 T {L = 0.13u           minimum length} 60 75 0 0 0.2 0.2 {}
 
 T {wire load} 400 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 420 -100 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 420 -100 0 0 {name=C1 model=cparasitic C=130f spiceprefix=X}
 C {lab_pin.sym} 420 -130 0 1 {name=l9 lab=Y}
 C {lab_pin.sym} 420 -70 0 1 {name=l10 lab=VSS}
-T {C = 10f   Y route to the first buffer stage} 440 -40 0 0 0.2 0.2 {}
+T {C = 130f  Y, the drain straps of both devices and the route to the buffer (drawn core)} 440 -40 0 0 0.2 0.2 {}

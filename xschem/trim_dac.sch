@@ -14,70 +14,73 @@ C {opin.sym} 1700 -2100 0 0 {name=p5 lab=VTUNE}
 C {opin.sym} 1700 -2060 0 0 {name=p6 lab=VFIX}
 C {iopin.sym} 40 -1900 0 0 {name=p7 lab=VDD}
 C {iopin.sym} 40 -80 0 0 {name=p8 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -1840 0 0 {name=M1 l=0.35u w=2.1u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -1840 0 0 {name=M1 l=0.35u w=3.15u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -1840 0 0 {name=l1 lab=TOP}
 C {lab_pin.sym} 220 -1870 2 0 {name=l2 lab=VDD}
 C {lab_pin.sym} 220 -1840 2 0 {name=l3 lab=VDD}
 C {lab_pin.sym} 220 -1810 2 0 {name=l4 lab=TOP}
-T {replica, W = 2.1u, L = 0.35u, ng = 3   three fingers of the cell's load device} 260 -1860 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 -1700 0 0 {name=R16 w=1e-6 l=18.257e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {replica, W = 3.15u, L = 0.35u, ng = 3   three fingers of the cell's tuned load device} 260 -1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 -1700 0 0 {name=R16 w=1.5e-6 l=15.63e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -1730 2 0 {name=l5 lab=TOP}
 C {lab_pin.sym} 200 -1670 2 0 {name=l6 lab=T15}
-T {4.9 kohm   sets the top of the window, W = 95 ps at tt} 260 -1710 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 -1600 0 0 {name=R15 w=2e-6 l=0.957e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {2.7 kohm   sets the top of the window, 113 ps at tt (drawn core)} 260 -1710 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 -1600 0 0 {name=R15 w=3e-6 l=1.531e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -1630 2 0 {name=l7 lab=T15}
 C {lab_pin.sym} 200 -1570 2 0 {name=l8 lab=T14}
-C {sg13g2_pr/rppd.sym} 200 -1500 0 0 {name=R14 w=2e-6 l=0.948e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -1500 0 0 {name=R14 w=3e-6 l=1.517e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -1530 2 0 {name=l9 lab=T14}
 C {lab_pin.sym} 200 -1470 2 0 {name=l10 lab=T13}
-C {sg13g2_pr/rppd.sym} 200 -1400 0 0 {name=R13 w=2e-6 l=0.959e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -1400 0 0 {name=R13 w=3e-6 l=1.534e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -1430 2 0 {name=l11 lab=T13}
 C {lab_pin.sym} 200 -1370 2 0 {name=l12 lab=T12}
-C {sg13g2_pr/rppd.sym} 200 -1300 0 0 {name=R12 w=2e-6 l=0.961e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -1300 0 0 {name=R12 w=3e-6 l=1.538e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -1330 2 0 {name=l13 lab=T12}
 C {lab_pin.sym} 200 -1270 2 0 {name=l14 lab=T11}
-C {sg13g2_pr/rppd.sym} 200 -1200 0 0 {name=R11 w=2e-6 l=0.94e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -1200 0 0 {name=R11 w=3e-6 l=1.504e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -1230 2 0 {name=l15 lab=T11}
 C {lab_pin.sym} 200 -1170 2 0 {name=l16 lab=T10}
-C {sg13g2_pr/rppd.sym} 200 -1100 0 0 {name=R10 w=2e-6 l=0.938e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -1100 0 0 {name=R10 w=3e-6 l=1.501e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -1130 2 0 {name=l17 lab=T10}
 C {lab_pin.sym} 200 -1070 2 0 {name=l18 lab=T9}
-C {sg13g2_pr/rppd.sym} 200 -1000 0 0 {name=R9 w=2e-6 l=0.713e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -1000 0 0 {name=R9 w=3e-6 l=1.141e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -1030 2 0 {name=l19 lab=T9}
 C {lab_pin.sym} 200 -970 2 0 {name=l20 lab=T8}
-C {sg13g2_pr/rppd.sym} 200 -900 0 0 {name=R8 w=3e-6 l=0.867e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -900 0 0 {name=R8 w=4.5e-6 l=1.387e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -930 2 0 {name=l21 lab=T8}
 C {lab_pin.sym} 200 -870 2 0 {name=l22 lab=T7}
-C {sg13g2_pr/rppd.sym} 200 -800 0 0 {name=R7 w=3e-6 l=0.88e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -800 0 0 {name=R7 w=4.5e-6 l=1.408e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -830 2 0 {name=l23 lab=T7}
 C {lab_pin.sym} 200 -770 2 0 {name=l24 lab=T6}
-C {sg13g2_pr/rppd.sym} 200 -700 0 0 {name=R6 w=3e-6 l=0.887e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -700 0 0 {name=R6 w=4.5e-6 l=1.419e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -730 2 0 {name=l25 lab=T6}
 C {lab_pin.sym} 200 -670 2 0 {name=l26 lab=T5}
-C {sg13g2_pr/rppd.sym} 200 -600 0 0 {name=R5 w=3e-6 l=0.889e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -600 0 0 {name=R5 w=4.5e-6 l=1.422e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -630 2 0 {name=l27 lab=T5}
 C {lab_pin.sym} 200 -570 2 0 {name=l28 lab=T4}
-C {sg13g2_pr/rppd.sym} 200 -500 0 0 {name=R4 w=3e-6 l=0.604e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -500 0 0 {name=R4 w=4.5e-6 l=0.604e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -530 2 0 {name=l29 lab=T4}
 C {lab_pin.sym} 200 -470 2 0 {name=l30 lab=T3}
-C {sg13g2_pr/rppd.sym} 200 -400 0 0 {name=R3 w=3e-6 l=0.604e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -400 0 0 {name=R3 w=4.5e-6 l=0.604e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -430 2 0 {name=l31 lab=T3}
 C {lab_pin.sym} 200 -370 2 0 {name=l32 lab=T2}
-C {sg13g2_pr/rppd.sym} 200 -300 0 0 {name=R2 w=3e-6 l=0.599e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -300 0 0 {name=R2 w=4.5e-6 l=0.599e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -330 2 0 {name=l33 lab=T2}
 C {lab_pin.sym} 200 -270 2 0 {name=l34 lab=T1}
-C {sg13g2_pr/rppd.sym} 200 -200 0 0 {name=R1 w=3e-6 l=0.593e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -200 0 0 {name=R1 w=4.5e-6 l=0.593e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -230 2 0 {name=l35 lab=T1}
 C {lab_pin.sym} 200 -170 2 0 {name=l36 lab=T0}
-T {segments of about 70 ohm (codes 0 to 4) and 105 to 155 ohm (codes 5 to 15)   steps of 2.5 and 3.4 ps at tt, because the gate pulse at ss_cold grows 2.4 times faster than W at the bottom and 1.9 times above, while ff_cold, whose window scales by 0.76, needs the top of the window} 260 -1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 -200 0 0 {name=R17 w=1e-6 l=15.562e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {segments of about 50 ohm (codes 0 to 4) and 130 ohm (codes 5 to 15)   1.7 and 4.3 mV at tt, steps of 2 and 3 to 5 ps, fine at the bottom where the pulse at ss_cold grows fastest, and long above so that ff_cold, whose window is the narrowest, reaches 75 ps at code 12} 260 -1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 -200 0 0 {name=R17 w=1.5e-6 l=10.9e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -230 2 0 {name=l37 lab=T0}
-C {lab_pin.sym} 400 -170 2 0 {name=l38 lab=VFIX}
-T {4.2 kohm   places VFIX so that code 0 gives W = 61 ps at tt} 460 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 -100 0 0 {name=R18 w=0.5e-6 l=26.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 -170 2 0 {name=l38 lab=TR}
+C {sg13g2_pr/rhigh.sym} 560 -200 0 0 {name=R19 w=2e-6 l=0.79e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 560 -230 2 0 {name=l199 lab=TR}
+C {lab_pin.sym} 560 -170 2 0 {name=l198 lab=VFIX}
+T {1.9 kohm rppd and 0.64 kohm rhigh (R19)   place VFIX so that code 0 gives 59 ps at tt. R19's -2300 ppm/K narrows the window at hot and widens it at cold, so code 0 still forms a full pulse at ss_cold while ss_hot reaches 68 ps} 460 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 -100 0 0 {name=R18 w=0.75e-6 l=26.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -130 2 0 {name=l39 lab=VFIX}
 C {lab_pin.sym} 400 -70 2 0 {name=l40 lab=VSS}
-T {14 kohm   string current 22 uA at tt, 16 to 30 uA over the corners} 460 -110 0 0 0.2 0.2 {}
+T {9.3 kohm   string current 33 uA at tt} 460 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -1840 0 0 {name=M2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -1840 0 0 {name=l41 lab=CODE0}
 C {lab_pin.sym} 620 -1870 2 0 {name=l42 lab=VDD}

@@ -1,7 +1,4 @@
-* pulse core bench, one falling edge at a fixed middle-of-window setting
-
-.param vfix_set = 0.30
-.param vtune_set = 0.41
+* pulse core bench, one falling edge at the middle trim code
 
 * feed the supplies through the package, with the on-chip decoupling
 Vvdd vdd_source 0 {vdd}
@@ -23,13 +20,13 @@ Vin in_source 0 PWL(0 {vdd} 0.5n {vdd} 0.6n 0)
 Rin in_source in_feed 50
 Lin in_feed in_chip 0.5n
 
-* delay settings through 1 kohm
-Vfix fix_source 0 {vfix_set}
-Rfix fix_source fix_feed 1k
-Lfix fix_feed fix_chip 0.5n
-Vtune tune_source 0 {vtune_set}
-Rtune tune_source tune_feed 1k
-Ltune tune_feed tune_chip 0.5n
+* delay settings from the DAC at code 8, its code pins through the package
+Vcode_high code_high_source 0 {vdd}
+Lcode3 code_high_source code3 0.5n
+Lcode2 0 code2 0.5n
+Lcode1 0 code1 0.5n
+Lcode0 0 code0 0.5n
+Xdac code3 code2 code1 code0 tune_chip fix_chip vdd_chip vss_chip trim_dac
 
 * first filter section as the drain load, then 50 ohm
 Ldrain d_chip d_load 0.5n

@@ -88,14 +88,14 @@ block: netlist venv layout pex
 demo: netlist venv layout pex
 	$(RUN) signoff sim $(CONFIG) pulse --corner tt --samples 0
 	$(RUN) PYTHONPATH=python python -m biedgepulser.plots pulse \
-	  build/signoff/biedgepulser.sim.pulse/spec/pulse/tt/pulse/pulse build/demo "schematic, tt"
+	  build/signoff/biedgepulser.sim.pulse/spec/pulse/tt/pulse/pulse build/demo "extracted core, tt"
 	@echo "plots in build/demo"
 
 # datasheet curves from the last whole sign-off run
 plots: venv
 	$(RUN) PYTHONPATH=python python -m biedgepulser.plots pulse \
-	  $(SIGNOFF_RUN)/spec/pulse/tt/pulse/pulse doc/plots "schematic, tt"
-	$(RUN) PYTHONPATH=python python -m biedgepulser.plots trim $(SIGNOFF_RUN)/spec/trim doc/plots "schematic"
+	  $(SIGNOFF_RUN)/spec/pulse/tt/pulse/pulse doc/plots "extracted core, tt"
+	$(RUN) PYTHONPATH=python python -m biedgepulser.plots trim $(SIGNOFF_RUN)/spec/trim doc/plots "extracted core"
 
 # capacitor area of the schematics, for the datasheet
 area: netlist venv

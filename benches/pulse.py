@@ -9,7 +9,7 @@ sys.path.insert(0, str(HERE.parent / "python"))
 
 import numpy as np  # noqa: E402
 
-from biedgepulser import bench, measure, spectrum, waveform  # noqa: E402
+from biedgepulser import bench, measure, spectrum, trim, waveform  # noqa: E402
 
 GATE = "v(xdut.gate)"
 OUT = "v(out)"
@@ -90,6 +90,11 @@ def main():
     for label, name, values in (("rail", VDDRF, vddrf - vssrf), ("vssrf", VSSRF, vssrf), ("gate", GATE, gate)):
         _, level = window(waves[name][0], values, *quiet)
         print(f"{label}_ring_mv = {np.max(np.abs(level - np.mean(level))) * 1e3:.3f}")
+
+    # gate pulse of the measured period, with the cells settled at 100 MHz
+    gate_width, gate_height = trim.gate_width(*window(*waves[GATE], *PERIOD))
+    print(f"gate_width_ps = {gate_width * 1e12:.2f}")
+    print(f"gate_height_v = {gate_height:.4f}")
 
     # record the trim and the cost
     print(f"code = {code}")

@@ -103,9 +103,9 @@ inductor_q10.
        cross-coupled pair between the outputs (skew under 2 ps).
    * - delay_cell (two)
      - INP INN OUTP OUTN VCTRL VDD VSS
-     - NMOS pair with a resistor-referenced tail mirror, full-drive PMOS
-       loads (0.8/1.42 um, gate on VSS) with a VCTRL-biased PMOS
-       (0.7/0.35 um) in parallel, inverter detectors, a NAND set-reset latch
+     - NMOS pair with a resistor-referenced tail mirror (24u), full-drive
+       PMOS loads (1.2/1.42 um, gate on VSS) with a VCTRL-biased PMOS
+       (1.05/0.35 um) in parallel, inverter detectors, a NAND set-reset latch
        that times both output edges from the rising internal node, and
        output tapers. OUTN ends in a 440u/88u stage skewed for the rising
        edge, because it drives the gate; OUTP drives only a stub and stays
@@ -116,7 +116,7 @@ inductor_q10.
        from Y to VSS, gate on B.
    * - pulse_buffer
      - IN OUT VDD VSS VDDRF VSSRF
-     - Two inverters, 240u/140u and 680u/300u, both on VDDRF and VSSRF.
+     - Two inverters, 160u/88u and 240u/110u, both on VDDRF and VSSRF.
    * - driver
      - D G VDDRF VSSRF
      - Switch 116u on VSSRF, cascode 560u with its gate on VDDRF, and a 40u
@@ -125,11 +125,11 @@ inductor_q10.
        their bulk on MID (``doc/drain_budget.rst``).
    * - trim_dac
      - CODE3 CODE2 CODE1 CODE0 VTUNE VFIX VDD VSS
-     - Diode PMOS replica of three load devices, rppd string of 15 unequal
-       segments (about 70 ohm for codes 0 to 4, 105 to 155 ohm above), VFIX
-       tap below the string,
+     - Diode PMOS replica of three tuned load devices, rppd string of 15
+       unequal segments (about 50 ohm for codes 0 to 4, 130 ohm above), VFIX
+       tap below the string across 1.9 kohm of rppd and 0.64 kohm of rhigh,
        NMOS 16-to-1 tree, 0.94 pF on each output returned to VDD. String
-       current 22 uA at tt.
+       current 33 uA at tt.
    * - width_monitor
      - G WMON VSSRF
      - rppd 10 kohm and cap_cmim 34 pF (tau 0.34 us).
@@ -148,12 +148,15 @@ inductor_q10.
 Pulse width and trim
 --------------------
 
-The width at the driver gate is set by the delay difference of the two cells
-and shrunk by the gate and buffer, more at the slow corners. Below a corner's
-threshold the pulse dies in the gate and buffer. The cells' loads are
-full-drive PMOS, so the window follows MOS speed as the gate and buffer do,
-and the pulse at the driver gate runs from about 57 ps at code 0 to 103 ps at
-code 15 at tt, with finer steps at the bottom codes (``corner_scale.rst``).
+The width at the driver gate is set by the delay difference of the two cells,
+which is the charge time of XN in each cell, and shaped by the gate and
+buffer. Below a corner's threshold the pulse dies in the gate and buffer. The
+cells' loads are full-drive PMOS, so the window follows MOS speed as the gate
+and buffer do. They lose current at hot, so a quarter of the VFIX offset is
+rhigh, whose negative temperature coefficient narrows the window at hot and
+widens it at cold. On the drawn core the pulse at the driver gate runs from
+about 59 ps at code 0 to 113 ps at code 15 at tt, with finer steps at the
+bottom codes (``notes_trim.rst``).
 The trim bench holds CLK high for 2.2 ns before the falling edge, so that the
 cells settle as they do at 100 MHz.
 
@@ -207,15 +210,16 @@ less around the pulse.
      - bit_errors, min_one_vpp, max_zero_vpp
    * - core
      - deck
-     - pulse_core alone at fixed VFIX and VTUNE, one falling edge (analog
-       configuration ``signoff/pulse_core.toml``)
+     - pulse_core alone with VFIX and VTUNE from the DAC at code 8, one
+       falling edge (analog configuration ``signoff/pulse_core.toml``)
      - width_ps
 
 Corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, wcs), ss_cold (1.08 V,
 -40 C, wcs) and ff_cold (1.32 V, -40 C, bcs), and 16 fixed-seed mismatch
 samples at tt for the trim bench. The block benches and the corner crossings
 are run by hand from ``benches/blocks.toml`` (``make block BENCH=... CORNER=...``),
-which holds every leaf as a schematic and adds the crossing corners.
+which adds the crossing corners. Its block benches simulate the leaves as
+schematics, and its whole-circuit benches the drawn core.
 
 Layout
 ------
@@ -227,7 +231,9 @@ driver, whose cascode and lift sit in an isolated p-well on MID. The filter,
 inductor models, DAC, monitor and decoupling stay schematic. The analog
 configuration ``signoff/pulse_core.toml`` checks the drawn core alone (DRC,
 LVS against the schematics without their estimated wire loads, and the core
-bench on the extracted netlist at every corner). The whole-circuit benches
-still simulate the core as a schematic with estimated wire loads, because the
-extracted core's window is wider than the trim covers (``doc/layout.rst``).
+bench on the extracted netlist at every corner). In the models
+configuration pulse_core is a leaf, and every whole-circuit bench simulates
+its extraction (merged fingers, capacitance only, ``make pex``) with the
+schematic filter, DAC, monitor and decoupling. The schematics keep estimated
+wire loads taken from the extraction, for ``--schematic`` runs.
 

@@ -3,7 +3,8 @@ Corner scale of the pulse width
 
 The pulse width is the difference of two delays, so a slow-down common to both
 cells scales it instead of cancelling. Two sweeps measure how much, both on the
-schematic.
+schematic and both before the core was drawn; the window on the drawn core is
+in ``notes_trim.rst``.
 
 Delay pair at fixed control voltage
 -----------------------------------

@@ -9,13 +9,12 @@ You set the baseband width with the 4-bit TRIM code during production test and
 read it back on the WMON pin. The block is built from sg13_lv devices of IHP
 SG13G2 and runs from 1.08 to 1.32 V over -40 to 85 C.
 
-The figures on this page come from transistor schematics with estimated wire
-loads, unless a figure says that it comes from the extracted core. The core is
-drawn and passes its own DRC, LVS and core bench, but the whole circuit is
-still simulated with the core as a schematic (see Area and the pending list).
-The results table comes from the sign-off run of this revision (``make
-signoff``, which runs ``signoff run`` on ``signoff/biedgepulser.toml`` and
-``signoff/pulse_core.toml``), and each figure names its bench and corner.
+The figures on this page come from the drawn core, extracted with its wiring
+capacitance, together with the schematic filter, DAC, monitor and
+decoupling, unless a figure says otherwise. The results table comes from the
+sign-off run of this revision (``make signoff``, which runs ``signoff run`` on
+``signoff/biedgepulser.toml`` and ``signoff/pulse_core.toml``), and each
+figure names its bench and corner.
 
 Pins
 ----
@@ -71,11 +70,15 @@ Pins
 DATA, RST_N and PRBS_EN are synchronous inputs: each must be stable around the
 rising edge of CLK, with the same setup and hold. After power-up, hold RST_N low
 through at least one low phase of CLK, so that the clock gate takes a known
-bit before the first falling edge. Bring VDDRF up in either order with VDD.
-With VDD at 0 the driver gate stays under 0.48 V, no pulse leaves, and VDDRF
-draws 58 to 187 uA, most of it the gate leakage of the MOS decoupling; no
-pulse leaves when VDD then rises (bench ``supply_order`` at the five crossings
-of ``crossings.rst``, run once).
+bit before the first falling edge.
+
+Bring VDD up before VDDRF. VDDRF rising then moves the driver gate by at most
+0.46 V and OUT by at most 44 mV (bench ``supply_order_core_first`` at the four
+corners and the five crossings of ``crossings.rst``, run once). If VDDRF is
+up first, the driver gate stays under 0.49 V and no pulse leaves while VDD is
+at 0, and VDDRF draws 7 to 105 uA, most of it the gate leakage of the MOS
+decoupling, but at the fast corners one full pulse leaves as VDD rises (1.39 V
+on OUT at ff_cold, bench ``supply_order``).
 
 Trim procedure
 --------------
@@ -95,6 +98,17 @@ height reads short, so the buffer brings every code to full height at the
 driver gate. The error after trim is given in the results as the FWHM at the
 driver gate at the kept code, against 75 ps.
 
+WMON moves by 0.12 mV for each ps of width at 100 MHz and 1.2 V, and adjacent
+codes are 2 to 7 ps apart, so your meter, its offset and the ground drop
+between WMON's return and your meter's must together stay within about
+0.2 mV; measure WMON against VSSRF at the part.
+
+The code holds the width at the temperature and supply of the trim. A part
+trimmed at tt, 27 C and 1.2 V (code 6) gives 82.8 ps at 85 C and 1.08 V and
+64.3 ps at -40 C and 1.32 V (trim bench, ``crossings.rst``). If your part
+must hold 75 +/- 6 ps over the whole range, trim it again at its operating
+point, for example from a stored table of WMON readings.
+
 Results
 -------
 
@@ -110,38 +124,38 @@ Results
      - Bench
    * - Pulse width after trim (FWHM at the driver gate)
      - 75 +/- 6 ps
-     - 75.4 ps (+0.4)
      - 73.9 ps (-1.1)
-     - 72.4 ps (-2.6)
-     - 74.8 ps (-0.2)
+     - 77.8 ps (+2.8)
+     - 77.0 ps (+2.0)
+     - 74.2 ps (-0.8)
      - trim
    * - Kept code (WMON reading)
-     -
-     - 7 (9.12 mV)
-     - 2 (7.93 mV)
-     - 6 (7.75 mV)
-     - 14 (9.89 mV)
+     - 
+     - 6 (8.98 mV)
+     - 2 (8.25 mV)
+     - 2 (8.31 mV)
+     - 12 (9.77 mV)
      - trim
    * - Pulse width after trim, 16 mismatch samples
      - 75 +/- 6 ps
-     - 72.8 to 76.1 ps
-     -
-     -
-     -
+     - 72.0 to 79.0 ps
+     - 
+     - 
+     - 
      - trim
    * - Width at code 0 and code 15
-     -
-     - 57.2, 102.6 ps
-     - 64.8, 140.7 ps
-     - 37.0, 128.6 ps
-     - 45.5, 77.5 ps
+     - 
+     - 59.4, 113.1 ps
+     - 67.7, 156.0 ps
+     - 65.4, 153.8 ps
+     - 46.1, 85.4 ps
      - trim
    * - Largest step between codes
      - 10 ps
-     - 3.7 ps
-     - 6.4 ps
-     - 7.9 ps
-     - 2.7 ps
+     - 4.9 ps
+     - 7.1 ps
+     - 7.0 ps
+     - 3.8 ps
      - trim
    * - Monotonic over 16 codes
      - yes
@@ -152,52 +166,52 @@ Results
      - trim
    * - Output amplitude
      - 0.8 Vpp
-     - 1.457 V
-     - 0.817 V
-     - 0.871 V
-     - 1.869 V
+     - 1.408 V
+     - 0.850 V
+     - 0.933 V
+     - 1.789 V
      - pulse
    * - -10 dB bandwidth
      - 4 GHz
-     - 7.84 GHz
-     - 8.48 GHz
-     - 8.66 GHz
-     - 7.47 GHz
+     - 7.61 GHz
+     - 8.05 GHz
+     - 8.19 GHz
+     - 7.02 GHz
      - pulse
    * - OOK margin under the mask, 16 Mb/s
      - 2 dB
-     - 6.56 dB
-     - 9.91 dB
-     - 8.90 dB
-     - 5.40 dB
+     - 7.51 dB
+     - 10.70 dB
+     - 9.46 dB
+     - 5.39 dB
      - pulse
    * - Energy per pulse at 100 MHz
      - 20 pJ (tt)
-     - 15.6 pJ
-     - 9.8 pJ
-     - 9.7 pJ
-     - 22.5 pJ
+     - 15.2 pJ
+     - 10.0 pJ
+     - 10.0 pJ
+     - 22.2 pJ
      - pulse
    * - Largest voltage across a driver device, bulk included
      - 1.5 V
-     - 1.26 V
-     - 1.14 V
-     - 1.16 V
-     - 1.46 V
+     - 1.28 V
+     - 1.15 V
+     - 1.17 V
+     - 1.41 V
      - pulse
-   * - Peak drive current
-     -
-     - 38.6 mA
-     - 24.8 mA
-     - 28.3 mA
-     - 59.7 mA
+   * - Peak drive current (drain strap)
+     - 
+     - 42.9 mA
+     - 23.3 mA
+     - 25.0 mA
+     - 59.1 mA
      - pulse
    * - VDDRF droop during a pulse
-     -
-     - 2.6%
+     - 
      - 1.9%
-     - 1.8%
-     - 2.9%
+     - 1.4%
+     - 1.4%
+     - 2.2%
      - pulse
    * - OOK symbols sent wrongly (10110010)
      - 0
@@ -208,24 +222,24 @@ Results
      - ook
    * - Weakest 1 and strongest 0
      - 0.4 V, 0.04 V
-     - 1.441 V, 2.9 mV
-     - 0.817 V, 2.8 mV
-     - 0.870 V, 2.8 mV
-     - 1.856 V, 3.3 mV
+     - 1.386 V, 2.9 mV
+     - 0.816 V, 2.8 mV
+     - 0.869 V, 2.8 mV
+     - 1.779 V, 3.3 mV
      - ook
    * - PRBS9 bits sent wrongly, first 20 at 100 MHz
      - 0
      - 0
-     -
-     -
-     -
+     - 
+     - 
+     - 
      - prbs
 
 The amplitude stretch goal of 1.2 Vpp is met at tt and the energy stretch goal
-of 10 pJ is missed (15.6 pJ). The amplitude at ss_hot has 2% of margin. On the
-extracted core the trim bench at tt gives 89.0 ps at code 0 and 141.5 ps at
-code 15, so no code is within 75 +/- 6 ps yet (hand run, ``doc/layout.rst``).
-Open items are on the pending list with their reasons.
+of 10 pJ is missed (15.2 pJ). The amplitude at ss_hot has 6% of margin. Under
+mismatch three of the 16 samples keep code 0, so the bottom of the window has
+about 2 ps of margin at tt. Open items are on the pending list with their
+reasons.
 
 The spectrum is the model's OOK power spectral density for independent
 equiprobable symbols in a 1 MHz resolution bandwidth, lines and continuous
@@ -239,16 +253,16 @@ Curves
 
 .. figure:: plots/pulse_tt.png
 
-   Output and driver gate at the kept code, tt, schematic (``make plots`` from
-   the sign-off run's pulse bench).
+   Output and driver gate at the kept code, tt, extracted core (``make plots``
+   from the sign-off run's pulse bench).
 
 .. figure:: plots/spectrum_tt.png
 
-   OOK spectrum at 16 Mb/s against the mask, tt, schematic (same run).
+   OOK spectrum at 16 Mb/s against the mask, tt, extracted core (same run).
 
 .. figure:: plots/trim_corners.png
 
-   FWHM at the driver gate against code at the four corners, schematic
+   FWHM at the driver gate against code at the four corners, extracted core
    (same run, trim bench).
 
 .. figure:: plots/filter_ac.png
@@ -264,7 +278,7 @@ Area
 ----
 
 The drawn core (pulse_core: splitter, both delay cells, edge gate, buffer and
-driver) measures 277.9 by 95.7 um, 25,148 um2 (``signoff run
+driver) measures 292.3 by 83.0 um, 24,260 um2 (``signoff run
 signoff/pulse_core.toml``). The rest is not drawn yet. Its capacitors add up
 to 0.067 mm2 of thin-oxide MOS gate for the decoupling and 0.037 mm2 of MIM
 (``make area``), of which WMON's averaging capacitor takes 0.023 mm2 and the

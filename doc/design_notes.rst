@@ -306,8 +306,40 @@ Amplitude margin at ss_hot after the pulse path met the new driver
    spreads less over the corners.
 
 Crossing runs refused for a missing core supply
-   The block configuration refuses a deck that never uses ``{vdd}`` while its
-   corners set it. The whole-circuit supply-order bench held VDD at 0 for the
-   whole run, so it now brings VDD up at 30 ns, which also shows that no pulse
-   leaves as VDD arrives. The width monitor's bench has no core supply at all
-   and is not run at the crossings.
+   The block configuration refuses a deck that never uses ``{vdd}`` when one
+   ``signoff sim`` run covers corners of different VDD. The whole-circuit
+   supply-order bench held VDD at 0 for the whole run, so it now brings VDD up
+   at 30 ns. The width monitor's bench has no core supply at all, so it runs
+   one corner at a time, which signoff accepts.
+
+Whole circuit on the drawn core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Trim window wider on the drawn core
+   The extracted core gave 89.0 ps at code 0 at tt. The delay cells' load
+   currents are 1.5 times stronger, the buffer is lighter and part of the DAC
+   offset is rhigh (``notes_trim.rst``, attempts 4a to 4h).
+
+Schematic estimates do not predict the extraction
+   The leaf schematics now carry the extraction's wiring per net as
+   estimates to ground (6 fF on XN, 130 fF on Y, 110 fF on INB, 120 fF on G,
+   210 and 180 fF on A and B). With them the schematic trims within the row at
+   every corner but misses the step row at ss_hot (11.3 ps) and ss_cold
+   (23.8 ps) and gives 0.654 Vpp at ss_hot, where the extracted core gives
+   7.1 ps, 7.0 ps and 0.850 V. Much of the drawn wiring is between a net and
+   its neighbours or supplies, which a lumped estimate cannot hold. The
+   whole-circuit rows are judged on the extracted core.
+
+A pulse at power-up with VDDRF first
+   With VDDRF up and VDD rising, both delay cells settle as they do after a
+   falling clock edge, the fixed cell first, so the edge gate makes a pulse
+   and at ff_cold it leaves at full height (1.39 V on OUT). With VDD first the
+   buffer and driver are still off while the cells settle. The datasheet asks
+   for VDD before VDDRF, and bench ``supply_order_core_first`` shows no pulse
+   at the four corners and five crossings.
+
+Bench probes inside the extracted core
+   signoff renames a probe of an inner net of an extracted cell only in deck
+   benches, and the whole-circuit benches build their own decks. The bench
+   library now renames such probes itself, and the layout labels MID so that
+   the pulse bench reaches it (``notes_layout.rst``).

@@ -12,7 +12,10 @@ first whole circuit was then read as netlists and waveforms from its sign-off
 run and its repairs checked by hand calculation against the specification
 (V1 to V8). After those repairs the changed plan in ``architecture.rst`` was
 reviewed once more by a reviewer who saw only the specification and that
-document, working by hand calculation (E1 to E8). The table keeps each case, its severity, what was done, and the bench or run that
+document, working by hand calculation (E1 to E8). Once the whole circuit ran on
+the drawn core, with stronger delay-cell loads, a lighter buffer and part of
+the DAC offset in rhigh, the changed plan was reviewed again in the same way
+(F1 to F8). The table keeps each case, its severity, what was done, and the bench or run that
 covers it now. Where nothing covers a case yet, the entry says so, and the
 case is on the pending list (``signoff/pending``).
 
@@ -241,9 +244,10 @@ case is on the pending list (``signoff/pending``).
        bottom, and the trim stimulus holds CLK high until the cells settle
        (``doc/notes_trim.rst``).
      - Rows ``pulse_width``, ``pulse_width_mismatch``, ``trim_monotonic`` and
-       ``trim_step`` at every corner; the crossings in
-       ``doc/crossings.rst``. At ss MOS with bcs passives codes 0 to 2 still
-       give no pulse (step 22.3 ps), listed under ``corner_crossings``.
+       ``trim_step`` at every corner on the extracted core (codes 6, 2, 2
+       and 12, 73.9 to 77.8 ps); the crossings in ``doc/crossings.rst``. At
+       ss MOS with bcs passives codes 0 and 1 still give no pulse, listed
+       under ``corner_crossings``.
    * - V5
      - The idle PRBS9 register tripled every whole-circuit transient, and CI
        took 125 core-minutes against a budget of 120.
@@ -284,26 +288,27 @@ case is on the pending list (``signoff/pending``).
        of 6 to 10 mV against a DAC span of about 37 mV, so the trimmed width
        under mismatch may fall outside the window.
      - Degrades margin under mismatch
-     - Confirmed in part: the 16 samples trim to 72.8 to 76.1 ps, but sample
-       5 keeps code 0, so the bottom of the window has no margin at tt. A
-       larger tuning device at the same W/L is the next step, not taken yet.
+     - Confirmed in part: on the extracted core the 16 samples trim to 72.0
+       to 79.0 ps and three keep code 0. Tuning devices of four times the
+       area at the same W/L made it worse (two samples at 81.5 ps,
+       ``notes_trim.rst``, attempt 4h), so the tuning device is not the
+       main source, and the spread is kept.
      - Row ``pulse_width_mismatch`` (kept codes printed per sample).
    * - E2
      - The buffer's last stage (680u/300u) drives only the 116u switch, a
        fan-out near 0.2, and the switched capacitance of the pulse path
        puts the energy near the 20 pJ row.
      - Degrades the energy margin
-     - Measured instead: 15.6 pJ at tt (limit 20 pJ). Resizing the buffer
-       to a fan-out of 3 to 4 for the lighter gate is open, and the energy
-       goal of 10 pJ is missed.
+     - The buffer is now 160u/88u and 240u/110u, sized on the drawn core so
+       that a 60 ps pulse reaches full height at ss_cold. Energy 15.2 pJ at
+       tt on the extracted core (limit 20 pJ); the goal of 10 pJ is missed.
      - Row ``energy`` at tt.
    * - E3
      - The lift conducts from VDDRF into MID at the start of the pulse, which
        takes current from the cascode, and parks MID at VDDRF between pulses.
      - Degrades amplitude at ss
-     - Not changed. The amplitude at ss_hot is 0.817 V with 2% of margin
-       (pulse, schematic), and a series device in the lift gated by the
-       buffer is a candidate for the next attempt on the drive's spread.
+     - Not changed. With the lighter buffer the amplitude at ss_hot is
+       0.850 V on the extracted core, 6% over the row.
      - Row ``amplitude`` at ss_hot, and ``doc/drain_budget.rst``.
    * - E4
      - The isolated p-well is not in the driver schematic, so its junction
@@ -312,8 +317,9 @@ case is on the pending list (``signoff/pending``).
      - The schematic carries a 50 fF wire-load estimate from MID to VDDRF
        for the well. The layout draws the well with its ties (n-well and
        nBuLay on VDDRF, p-well on MID), and LVS matches the bulk nets.
-     - LVS of ``signoff/pulse_core.toml``. The whole circuit on the
-       extracted core is pending (``pulse_core_extracted``).
+     - LVS of ``signoff/pulse_core.toml``, and every whole-circuit row on
+       the extracted core. Whether Magic's extraction carries the p-well to
+       nBuLay junction was not checked.
    * - E5
      - The 17 pF between VSS and VSSRF with the feeds rings near 2.2 GHz
        with a Q of about 14, in the 1.99 to 3.1 GHz part of the mask.
@@ -337,14 +343,80 @@ case is on the pending list (``signoff/pending``).
        the extracted core are judged on the schematic, and the core bench
        holds VFIX and VTUNE from the bench instead of the DAC.
      - Blocks the extracted rows
-     - Confirmed: on the extracted core the trim bench at tt gives 89.0 ps
-       at code 0. The window must be re-centred for the layout. The core
-       bench checks the core alone, so its control voltages come from the
-       bench.
-     - Pending item ``pulse_core_extracted``.
+     - Confirmed: on the extracted core the trim bench at tt gave 89.0 ps at
+       code 0. The delay cells' load currents are 1.5 times stronger and the
+       DAC re-centred (``notes_trim.rst``), and the core bench now takes
+       VFIX and VTUNE from the DAC at code 8.
+     - Rows ``pulse_width``, ``trim_step`` and ``trim_monotonic`` at every
+       corner on the extracted core, and row ``core_width``.
    * - E8
      - The plan states no CI time for about 200 transients.
      - Minor
      - Measured: each bench prints ``transients`` and ``core_minutes``, and
        the CI time is recorded in the README.
      - Every bench's ``core_minutes``.
+   * - F1
+     - A part trimmed once at 27 C and 1.2 V keeps its code, and the width
+       drifts with temperature and supply; every bench trims again at its
+       own corner.
+     - Degrades use over temperature (the rows trim at each corner)
+     - Measured: the tt code gives 82.8 ps at 85 C and 1.08 V and 64.3 ps
+       at -40 C and 1.32 V. The datasheet states this and asks for a trim
+       at the operating point where 75 +/- 6 ps must hold over the range.
+     - Trim bench at tt_hot_low and tt_cold_high (``doc/crossings.rst``),
+       run once.
+   * - F2
+     - The window may not reach 75 ps at ss_hot or ff_cold.
+     - Blocks pulse_width
+     - Not seen: ss_hot trims to code 2 (77.8 ps) and ff_cold to code 12
+       (74.2 ps).
+     - Rows ``pulse_width`` and ``trim_step`` at every corner.
+   * - F3
+     - The trim bench holds CLK high 2.2 ns, against 5 ns at 100 MHz, so the
+       cells may not have settled as they do in use.
+     - Degrades margin
+     - The pulse bench now also prints the FWHM at the driver gate in its
+       third period at 100 MHz (``gate_width_ps``). At the seven crossings
+       it is within 1.3 ps of the trimmed width, and at ss_bcs_cold it is
+       81.4 ps against 80.3 ps (``doc/crossings.rst`` runs).
+     - Bench ``pulse``, figure ``gate_width_ps``, at every corner.
+   * - F4
+     - The extraction has capacitance only, so the resistance of the straps
+       that carry the drive current, and the well junctions, are missing.
+     - Degrades Vpp margin
+     - Not done: the core is extracted with capacitance only, and whether
+       Magic's extraction carries the p-well to nBuLay and n-well junctions
+       was not checked. The amplitude at ss_hot has 6% of margin.
+     - None yet.
+   * - F5
+     - WMON moves by about 0.12 mV per ps, so a tester's offset or ground
+       drop can move the kept code.
+     - Degrades production margin
+     - The datasheet gives the reading's scale and asks for about 0.2 mV of
+       total error, read against VSSRF at the part.
+     - None (a tester's accuracy is not simulated).
+   * - F6
+     - The largest step may exceed 10 ps at the slow corners.
+     - Could block trim_step
+     - Not seen: 7.1 ps at ss_hot and 7.0 ps at ss_cold.
+     - Row ``trim_step`` at every corner.
+   * - F7
+     - The DAC's current sink may leave saturation at 1.08 V.
+     - Degrades margin
+     - Not applicable: the string ends in rppd to VSS, with no transistor
+       sink, so its current follows the replica's gate and the resistors.
+     - Rows ``pulse_width`` and ``trim_step`` at ss_hot and ss_cold.
+   * - F8
+     - The energy at tt may come close to 20 pJ.
+     - Could block energy
+     - Measured: 15.2 pJ at tt (8.5 pC from VDD, 4.2 pC from VDDRF).
+     - Row ``energy`` at tt.
+   * - X1
+     - With VDDRF up before VDD, the delay cells settle as after a falling
+       clock edge when VDD rises, the fixed cell first, and one full pulse
+       leaves at the fast corners (found in the supply-order runs).
+     - Minor, at power-up
+     - The datasheet asks for VDD before VDDRF, which sends no pulse at the
+       four corners and the five crossings (at most 44 mV on OUT).
+     - Benches ``supply_order`` and ``supply_order_core_first``
+       (``doc/crossings.rst``), run once; pending item ``power_up_pulse``.

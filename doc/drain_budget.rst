@@ -12,22 +12,20 @@ voltage, and the switch has its bulk on VSSRF with its source.
 
 At ss_hot and ss_cold the drain stays linear. At ff_cold it bottoms out near
 0.26 V and the current compresses while Lp1 keeps building current, which
-sets the peak after the pulse. The spread of peak current from ss_hot to
-ff_cold is 2.47 and the spread of Vpp is 1.95. The compression leaves the
-band (7.47 GHz) and the spectrum (5.31 dB under the mask) inside their rows
+sets the peak after the pulse. The spread of peak drive current from ss_hot to
+ff_cold is 2.54 and the spread of Vpp is 2.10. The compression leaves the
+band (7.02 GHz) and the spectrum (5.39 dB under the mask) inside their rows
 at ff_cold, and it keeps the stress under 1.5 V.
 
-Every figure comes from the schematic, in the ``pulse`` bench at the trimmed
-code (run ``build/sim/pulse_final``, ``signoff sim signoff/biedgepulser.toml
-pulse --corner tt,ss_hot,ss_cold,ff_cold``). The drive in this table is the
-channel current of the cascode, and the drain figures are from the measured
-period. The bench now reads the drive as the current in the drain strap into
-the filter (``XRw_drain``), which also carries the charge of the drain
-capacitance and so peaks about 40 ps after the channel current. At tt it
-peaks at 43.5 mA (run ``build/sim/pulse_sch``), where the channel current
-peaks at 38.6 mA (run ``build/sim/pulse_sch0``, without the strap).
+Every figure comes from the extracted core with the schematic filter, in the
+``pulse`` bench at the trimmed code, in the sign-off run of this revision
+(``signoff run signoff/biedgepulser.toml``). The drive is the current in the
+drain strap into the filter (``XRw_drain``), which also carries the charge of
+the drain capacitance, so it peaks about 40 ps after the cascode's channel
+current and about 13% above it (43.5 against 38.6 mA at tt on the schematic
+core, runs ``build/sim/pulse_sch`` and ``build/sim/pulse_sch0``).
 
-.. list-table:: Drive, drain and amplitude (schematic, pulse)
+.. list-table:: Drive, drain and amplitude (extracted core, pulse)
    :header-rows: 1
 
    * - Figure
@@ -36,42 +34,42 @@ peaks at 38.6 mA (run ``build/sim/pulse_sch0``, without the strap).
      - ss_cold
      - ff_cold
    * - Trimmed code, width at the gate
-     - 8, 75.2 ps
-     - 13, 75.4 ps
-     - 4, 73.8 ps
-     - 7, 74.1 ps
+     - 6, 73.9 ps
+     - 2, 77.8 ps
+     - 2, 77.0 ps
+     - 12, 74.2 ps
    * - Peak drive current
-     - 39.5 mA
-     - 24.2 mA
-     - 27.7 mA
-     - 59.7 mA
+     - 42.9 mA
+     - 23.3 mA
+     - 25.0 mA
+     - 59.1 mA
    * - Drain minimum
-     - 0.334 V
-     - 0.458 V
-     - 0.403 V
-     - 0.259 V
+     - 0.328 V
+     - 0.465 V
+     - 0.393 V
+     - 0.263 V
    * - Drain maximum
-     - 2.263 V
-     - 1.726 V
-     - 1.687 V
-     - 2.746 V
+     - 2.162 V
+     - 1.623 V
+     - 1.674 V
+     - 2.643 V
    * - Vpp into 50 ohm
-     - 1.488 V
-     - 0.962 V
+     - 1.408 V
+     - 0.850 V
      - 0.933 V
-     - 1.879 V
+     - 1.789 V
    * - -10 dB band
-     - 7.67 GHz
-     - 7.84 GHz
-     - 8.49 GHz
-     - 7.47 GHz
+     - 7.61 GHz
+     - 8.05 GHz
+     - 8.19 GHz
+     - 7.02 GHz
    * - Margin under the mask
-     - 7.01 dB
-     - 10.40 dB
-     - 8.72 dB
-     - 5.31 dB
+     - 7.51 dB
+     - 10.70 dB
+     - 9.46 dB
+     - 5.39 dB
 
-.. list-table:: Largest voltage across each terminal pair (schematic, pulse)
+.. list-table:: Largest voltage across each terminal pair (extracted core, pulse)
    :header-rows: 1
 
    * - Device, pair
@@ -80,56 +78,56 @@ peaks at 38.6 mA (run ``build/sim/pulse_sch0``, without the strap).
      - ss_cold
      - ff_cold
    * - cascode drain-gate
-     - 1.099 V
-     - 0.673 V
-     - 0.673 V
-     - 1.464 V
+     - 1.001 V
+     - 0.606 V
+     - 0.680 V
+     - 1.365 V
    * - cascode drain-source, drain-bulk
-     - 1.135 V
-     - 0.909 V
-     - 0.920 V
-     - 1.455 V
+     - 1.007 V
+     - 0.774 V
+     - 0.846 V
+     - 1.327 V
    * - cascode gate-source, gate-bulk
-     - 0.931 V
-     - 0.771 V
-     - 0.813 V
-     - 1.104 V
+     - 0.934 V
+     - 0.769 V
+     - 0.823 V
+     - 1.102 V
    * - switch drain-gate
-     - 1.238 V
-     - 1.140 V
-     - 1.148 V
-     - 1.350 V
+     - 1.251 V
+     - 1.149 V
+     - 1.147 V
+     - 1.361 V
    * - switch drain-source, drain-bulk
-     - 1.217 V
-     - 1.097 V
-     - 1.068 V
-     - 1.336 V
-   * - switch gate-source, gate-bulk
-     - 1.264 V
-     - 1.142 V
-     - 1.153 V
-     - 1.384 V
-   * - lift drain-gate (VDDRF to D)
+     - 1.219 V
      - 1.099 V
-     - 0.673 V
-     - 0.673 V
-     - 1.464 V
+     - 1.069 V
+     - 1.351 V
+   * - switch gate-source, gate-bulk
+     - 1.281 V
+     - 1.133 V
+     - 1.166 V
+     - 1.405 V
+   * - lift drain-gate (VDDRF to D)
+     - 1.001 V
+     - 0.606 V
+     - 0.680 V
+     - 1.365 V
    * - lift drain-source, drain-bulk (VDDRF to MID)
-     - 0.931 V
-     - 0.771 V
-     - 0.813 V
-     - 1.104 V
+     - 0.934 V
+     - 0.769 V
+     - 0.823 V
+     - 1.102 V
    * - lift gate-source, gate-bulk (D to MID)
-     - 1.135 V
-     - 0.909 V
-     - 0.920 V
-     - 1.455 V
+     - 1.007 V
+     - 0.774 V
+     - 0.846 V
+     - 1.327 V
    * - Worst pair (``vds_peak_v``)
-     - 1.264 V
-     - 1.142 V
-     - 1.153 V
-     - 1.464 V
+     - 1.281 V
+     - 1.149 V
+     - 1.166 V
+     - 1.405 V
 
 The source-bulk pairs of the cascode and the lift, and that of the switch,
-are zero by construction and are not listed. The margin at ff_cold is 36 mV,
+are zero by construction and are not listed. The margin at ff_cold is 95 mV,
 so a wider switch does not fit: 130u gave 1.52 V there (``doc/notes_output.rst``).

@@ -113,8 +113,8 @@ from the VSSRF rail up through the switch and the cascode into the D trunk,
 and the D and VSSRF ports are both taken at the driver's end of the block, so
 the loop is about 30 um high and 30 um wide.
 
-The peak drive current is 59.7 mA at ff_cold (``pulse`` bench, schematic,
-from ``doc/drain_budget.rst``). The kit's limits ("SG13G2 Process
+The peak drive current is 59.1 mA at ff_cold (``pulse`` bench, extracted
+core, from ``doc/drain_budget.rst``). The kit's limits ("SG13G2 Process
 Specification", Section 2.15, 11 years at 105 C) are 1 mA/um for Metal1,
 2 mA/um for Metal2 to Metal5, 15 mA/um for TopMetal1, 0.3 mA per contact and
 0.4 mA per via.
@@ -124,25 +124,25 @@ Specification", Section 2.15, 11 years at 105 C) are 1 mA/um for Metal1,
 
    * - Path
      - Drawn, with its limit
-     - Current at 59.7 mA peak
+     - Current at 59.1 mA peak
    * - D trunk
      - TopMetal1, 6 um, 90 mA
-     - 59.7 mA
+     - 59.1 mA
    * - VSSRF and VDDRF rails
      - TopMetal1, 6 um, over Metal1 to Metal5 of 1.9 um, 90 mA
-     - 59.7 mA
+     - 59.1 mA
    * - Switch sources to the VSSRF rail
      - Metal1 over the whole row, 29 um, 29 mA
-     - 59.7 mA over 58 columns
+     - 59.1 mA over 58 columns
    * - Contacts of a switch finger
      - about 5, 1.5 mA
-     - 1.03 mA
+     - 1.02 mA
    * - Switch drain strap, between taps
      - Metal2, 1.4 um, 2.8 mA
      - 2.1 mA
    * - MID risers, ten
      - Metal3, 1 um, 2 mA
-     - 6.0 mA
+     - 5.9 mA
    * - D risers, nine
      - Metal3, 1 um, 2 mA
      - 6.6 mA
@@ -224,10 +224,10 @@ Magic's unmerged netlist.
      - match, with all of Magic's wiring capacitance
      - same run
    * - Area (pulse_core.area_um2)
-     - 25,148 um2
+     - 24,260 um2
      - same run
    * - core_width, extracted, every corner
-     - 55.9 to 241.3 ps, within 45 to 320 ps
+     - 62.6 to 119.9 ps, within 45 to 320 ps
      - same run
    * - fault_layout
      - caught by LVS
@@ -239,45 +239,47 @@ Extracted core
 --------------
 
 The core bench (``benches/core.sp``) drives IN with one falling edge through
-50 ohm, holds VFIX at 0.30 V and VTUNE at 0.41 V through 1 kohm, feeds the
-supplies through the package, and loads D with the first filter section into
-50 ohm. It prints the FWHM of the pulse at G. The row core_width holds that
-width between 45 and 320 ps on the extracted core at every corner. These
-fixed voltages are a middle-of-window setting at tt only, so the width moves
-at the other corners, where the trim DAC would move VTUNE.
+50 ohm, takes VFIX and VTUNE from the DAC's schematic at code 8 (the middle of
+the window) with its code pins through the package, feeds the supplies through
+the package, and loads D with the first filter section into 50 ohm. It prints
+the FWHM of the pulse at G. The row core_width holds that width between 45 and
+320 ps on the extracted core at every corner.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Schematic
+     - Schematic, no wire loads
      - Extracted core
      - Ratio
    * - tt
-     - 76.5 ps
-     - 118.3 ps
-     - 1.55
+     - 52.7 ps
+     - 83.6 ps
+     - 1.59
    * - ss_hot
-     - 159.5 ps
-     - 240.5 ps
-     - 1.51
+     - 56.8 ps
+     - 114.8 ps
+     - 2.02
    * - ss_cold
-     - 158.7 ps
-     - 241.3 ps
-     - 1.52
+     - not converged
+     - 119.9 ps
+     -
    * - ff_cold
-     - 29.7 ps
-     - 55.9 ps
-     - 1.88
+     - 41.9 ps
+     - 62.6 ps
+     - 1.49
 
 Both columns come from ``signoff sim signoff/pulse_core.toml core --corner
-tt,ss_hot,ss_cold,ff_cold`` (with ``--schematic`` for the first), and the
-schematic has no wire loads. The extracted core takes 47 s for the four
-corners on one core.
+tt,ss_hot,ss_cold,ff_cold`` (with ``--schematic`` for the first). The
+schematic view of this configuration is the LVS view, with no wire loads, and
+at ss_cold it stopped with "timestep too small" at the last time point. The
+models configuration's schematics carry wire-load estimates taken from this
+extraction instead.
 
-The width is set by the charge on XN and XP. With the capacitors of XN and XP
-taken out of the extracted netlist the width at tt falls from 118.3 to
-78.9 ps, so their wiring accounts for most of the difference. The latch nodes
+The width is set by the charge on XN and XP. On the core before the load
+currents were raised (attempt 9 in ``notes_layout.rst``), taking the
+capacitors of XN and XP out of the extracted netlist took the width at tt from
+118.3 to 78.9 ps, so their wiring accounts for most of the difference. The latch nodes
 (SN, SP, LN, LP, NA, NB) add about 10 ps and the input pair and tail about
 8 ps. A and B carry 211 and 177 fF, most of it between the fingers of the
 large devices that drive and take them (M25 and M26, and the edge gate's M1),
@@ -322,7 +324,6 @@ The first layout's column is from the core before the pulse path was resized
 1.55 times the schematic's at tt, against a goal of 1.25.
 ``doc/notes_layout.rst`` gives every attempt.
 
-The whole circuit in ``signoff/biedgepulser.toml`` still simulates the
-schematic core. With the extracted core in its place the trim bench at tt
-gives 89.0 ps at code 0 to 141.5 ps at code 15 in 8.0 core-minutes, so the
-trim window must move down before the layout can be trimmed to 75 ps.
+The whole circuit in ``signoff/biedgepulser.toml`` simulates this extraction.
+The first trim on it gave 89.0 ps at code 0 at tt, so the delay cells' load
+currents were raised 1.5 times and the DAC re-centred (``notes_trim.rst``).

@@ -183,7 +183,9 @@ The whole-circuit trim on the extracted core
     pulse_width, so the trim window must be moved down by about 1.2 times
     before the extracted core can be trimmed to 75 ps. The merged extraction
     costs no more than the schematic did before the resize (8.4
-    core-minutes).
+    core-minutes). The window was then re-centred on the circuit side
+    (``notes_trim.rst``, attempts 4a to 4h), and the models configuration
+    now simulates this extraction in every whole-circuit bench.
 
 Inner probes and the drive current were missing on the extracted core
     The pulse bench at tt, with the extracted core in place of its schematic

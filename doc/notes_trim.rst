@@ -204,3 +204,101 @@ Window still moves with the rppd sheet through the DAC
    value (block delay pair), because the tap currents depend on the replica's
    overdrive, which follows the string current. A replica four times wider
    only moved this to 0.94.
+
+The window on the drawn core
+----------------------------
+
+Every row below is from the trim bench with the extracted core (merged
+fingers, capacitance only) in place of the core's schematic, run by hand at
+the corner named with a copy of the models configuration under ``build/``.
+They continue the attempts on pulse_width above. The sign-off figures of the
+kept design are in the README.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Figures (extracted core)
+   * - 4a
+     - Final core of the schematic sign-off, no change
+     - tt: 89.0 ps at code 0 to 141.5 ps at code 15, so no code within
+       75 +/- 6 ps
+   * - 4b
+     - Delay cell loads M31/M32 1.2 um and M5/M6 1.05 um, tail 24u, DAC
+       replica 3.15 um and string current 1.5 times (every load current 1.5
+       times), XN and XP estimate 6 fF
+     - tt 74.6 ps (code 8); ss_hot 80.6 ps (code 6), codes 0 to 4 under
+       0.9 V; ss_cold codes 0 and 1 give no pulse, step 27.9 ps; ff_cold
+       74.7 ps (code 14)
+   * - 4c
+     - As 4b, with the buffer's output stage halved (360u/150u)
+     - tt 73.9 ps (code 6); ss_hot 77.0 ps (code 2); ss_cold codes 0 to 3
+       under 0.85 V, 72.6 ps (code 5); ff_cold 74.2 ps (code 14); Vpp 0.834 V
+       at ss_hot
+   * - 4d
+     - As 4b, with the buffer at 160u/88u and 240u/110u
+     - every code a full pulse at every corner; ss_hot window 83.0 to
+       142.3 ps, so 83.0 ps (code 0) is kept; tt 73.9 ps (code 5), ss_cold
+       74.5 ps (code 2), ff_cold 74.6 ps (code 14); Vpp 0.906 V at ss_hot
+   * - 4e
+     - As 4d, with VFIX 8 mV nearer T0 and the DAC segments 1.25 times longer
+     - ss_hot 77.0 ps (code 3); ss_cold code 0 gives no pulse and codes 1 to
+       3 are runts, step 30.0 ps
+   * - 4f
+     - As 4d, with VFIX 2.5 mV nearer T0
+     - tt 74.1 ps (code 6), ss_hot 77.6 ps (code 0), ss_cold 73.4 ps (code 3,
+       code 0 at 0.80 V), ff_cold 75.9 ps at code 15, the top of its window
+   * - 4g
+     - As 4f, with the segments of codes 5 to 15 1.6 times longer, R16
+       shorter by as much, and a quarter of the VFIX offset in rhigh (R19)
+     - tt 73.9 ps (code 6, step 4.9 ps), ss_hot 77.8 ps (code 2, step
+       7.1 ps), ss_cold 77.0 ps (code 2, step 7.0 ps), ff_cold 74.2 ps (code
+       12, step 3.8 ps). Kept: every code a full pulse at every corner.
+   * - 4h
+     - As 4g, with the tuned loads M5/M6 and the replica's fingers at
+       2.1/0.7 um (four times the area at the same W/L)
+     - 16 samples at tt: 72.4 to 81.6 ps, two samples keep code 0 at 81.5
+       and 81.6 ps (pulse_width_mismatch fails), against 72.0 to 79.0 ps with
+       4g; ss_cold 78.7 ps at code 0. Not kept.
+
+Wiring on XN and XP
+   The drawn XN and XP carry 6.1 fF of wiring each, part of it coupling to
+   nodes that swing the other way (SN, XP, INP), against 2 fF in the
+   schematic. Taking those capacitors out of the extraction changed the
+   core bench's FWHM from 86.7 to 42.0 ps (tt, attempt 4b), so they, and not
+   the other nets, set the shift. Every load current is 1.5 times stronger
+   to bring the window back.
+
+The buffer narrowed the pulse
+   The extraction puts 130 fF on Y, 210 fF on INB and 270 fF on G, mostly
+   drain straps beside the supply straps of the 240u/140u and 680u/300u
+   stages, against 10 to 30 fF of estimate. The 680u/300u stage alone put
+   about 2.5 pF on INB, so a 60 ps skew gave no pulse at ss. The buffer is
+   now 160u/88u and 240u/110u, which drives the 116u switch and its strap
+   with less load on INB, and a 60 ps pulse reaches 0.97 of VDDRF at ss_cold.
+   A first stage skewed towards its NMOS (80u/88u and 80u/120u) stretched
+   the pulse at G by up to 50 ps but reached full height only above 70 ps,
+   so it was not kept.
+
+Window wider at hot than at cold
+   With a buffer that passes the pulse, ss_hot gave 83.0 ps and ss_cold
+   61.7 ps at code 0 (attempt 4d). The full-drive loads lose 24% of their
+   current from -40 to 85 C at ss (14.5 against 19.0 uA at half swing, DAC
+   operating point), and the width goes as the current difference over the
+   square of the total. Moving VFIX towards T0 for ss_hot took code 0 out
+   of the pulse at ss_cold first (attempt 4e). A quarter of the VFIX offset
+   is now rhigh, whose -2300 ppm/K shrinks the offset at hot and stretches
+   it at cold: T0 - VFIX is 67.1 mV at ss_hot and 69.1 mV at ss_cold, where
+   an all-rppd string gave 69.7 and 66.8 mV.
+
+Mismatch spread of the window
+   Under mismatch at tt the kept widths of 4g run from 72.0 to 79.0 ps, and
+   three of the 16 samples keep code 0 (76.0, 77.7 and 79.0 ps), so the
+   window's offset moves by up to 20 ps between samples. Four times the area
+   in the tuned loads did not narrow it (attempt 4h). The likely cause, not
+   yet isolated by a run, is the detector inverters (M7 to M10, 0.3 and
+   0.6 um2 of gate): XN crosses their threshold about 400 ps after the edge
+   at about 1.5 mV/ps, so a few mV of threshold mismatch becomes several ps
+   in each cell. Larger detectors load XN and slow the ramp in proportion.
+   The spread is kept, and the samples meet the row with 2 ps of margin.

@@ -12,36 +12,41 @@ TRIM[3:0] ── trim_dac ── VTUNE, VFIX            driver gate ── width
 
 ## Results
 
-The whole-circuit figures come from transistor schematics with estimated wire loads, in the sign-off run of this revision (`make signoff`, which runs `signoff run` on both configurations); the bench is named beside each row. The core (pulse_core) is drawn and passes its own sign-off, but the whole circuit still simulates it as a schematic, because on the extracted core no trim code reaches 75 ps yet. The extracted figures below come from the core's own configuration (`signoff/pulse_core.toml`) and from one hand run of the trim bench at tt on the extracted core. Rows marked open are on the pending list.
+The extracted figures come from the sign-off run of this revision (`make signoff`, which runs `signoff run` on both configurations): every whole-circuit bench simulates the drawn core (pulse_core), extracted with its wiring capacitance, with the schematic filter, DAC, monitor and decoupling. The schematic figures come from one run of `signoff sim signoff/biedgepulser.toml trim pulse --schematic` at each corner on the same revision, with the core's wire loads estimated from the extraction and lumped to ground; it is not the signed-off view. The bench is named beside each row. Rows marked open are on the pending list.
 
 | Row | Limit | View | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|---|
-| Pulse width after the WMON trim | 75 +/- 6 ps | schematic | 75.4 ps | 73.9 ps | 72.4 ps | 74.8 ps | trim |
-| | | extracted core | 89.0 ps at code 0, open | not run | not run | not run | trim, by hand |
-| Pulse width, 16 mismatch samples | 75 +/- 6 ps | schematic | 72.8 to 76.1 ps | | | | trim |
-| Largest step between codes | 10 ps | schematic | 3.7 ps | 6.4 ps | 7.9 ps | 2.7 ps | trim |
-| | | extracted core | 4.6 ps | not run | not run | not run | trim, by hand |
-| Monotonic | yes | schematic | yes | yes | yes | yes | trim |
-| Output amplitude | 0.8 Vpp | schematic | 1.457 V | 0.817 V | 0.871 V | 1.869 V | pulse |
-| -10 dB bandwidth | 4 GHz | schematic | 7.84 GHz | 8.48 GHz | 8.66 GHz | 7.47 GHz | pulse |
-| OOK margin under the mask, 16 Mb/s | 2 dB | schematic | 6.56 dB | 9.91 dB | 8.90 dB | 5.40 dB | pulse |
-| Energy per pulse at 100 MHz | 20 pJ at tt | schematic | 15.6 pJ | | | | pulse |
-| OOK symbols sent wrongly | 0 | schematic | 0 | 0 | 0 | 0 | ook |
-| PRBS9 bits sent wrongly, first 20 | 0 | schematic | 0 | | | | prbs |
-| Largest voltage across a driver device, bulk included | 1.5 V | schematic | 1.26 V | 1.14 V | 1.16 V | 1.46 V | pulse |
-| Core pulse width at fixed VFIX and VTUNE | 45 to 320 ps | extracted core | 118.3 ps | 240.5 ps | 241.3 ps | 55.9 ps | core |
-| | | schematic | 76.5 ps | 159.5 ps | 158.7 ps | 29.7 ps | core, `--schematic` |
-| Core DRC errors, LVS | 0, match | extracted core | 0, match | | | | pulse_core |
-| Model amplitude against transistors | 10% | | not built | | | | model |
-| Logic testbench, reset test, flow | 0 failures, slack 0 | | not built | | | | logic, flow |
+| Pulse width after the WMON trim | 75 +/- 6 ps | extracted core | 73.9 ps | 77.8 ps | 77.0 ps | 74.2 ps | trim |
+| | | schematic | 74.5 ps | 73.7 ps | 79.4 ps | 72.4 ps | trim |
+| Pulse width, 16 mismatch samples | 75 +/- 6 ps | extracted core | 72.0 to 79.0 ps | | | | trim |
+| Largest step between codes | 10 ps | extracted core | 4.9 ps | 7.1 ps | 7.0 ps | 3.8 ps | trim |
+| | | schematic | 4.5 ps | 11.3 ps | 23.8 ps | 3.3 ps | trim |
+| Monotonic | yes | extracted core | yes | yes | yes | yes | trim |
+| | | schematic | yes | yes | yes | yes | trim |
+| Output amplitude | 0.8 Vpp | extracted core | 1.408 V | 0.850 V | 0.933 V | 1.789 V | pulse |
+| | | schematic | 1.313 V | 0.654 V | 0.841 V | 1.716 V | pulse |
+| -10 dB bandwidth | 4 GHz | extracted core | 7.61 GHz | 8.05 GHz | 8.19 GHz | 7.02 GHz | pulse |
+| | | schematic | 7.23 GHz | 7.77 GHz | 7.68 GHz | 6.89 GHz | pulse |
+| OOK margin under the mask, 16 Mb/s | 2 dB | extracted core | 7.51 dB | 10.70 dB | 9.46 dB | 5.39 dB | pulse |
+| | | schematic | 8.03 dB | 12.58 dB | 11.35 dB | 5.50 dB | pulse |
+| Energy per pulse at 100 MHz | 20 pJ at tt | extracted core | 15.2 pJ | | | | pulse |
+| | | schematic | 14.7 pJ | | | | pulse |
+| Largest voltage across a driver device, bulk included | 1.5 V | extracted core | 1.28 V | 1.15 V | 1.17 V | 1.41 V | pulse |
+| | | schematic | 1.27 V | 1.14 V | 1.16 V | 1.40 V | pulse |
+| OOK symbols sent wrongly | 0 | extracted core | 0 | 0 | 0 | 0 | ook |
+| PRBS9 bits sent wrongly, first 20 | 0 | extracted core | 0 | | | | prbs |
+| Core pulse width at the DAC's code 8 | 45 to 320 ps | extracted core | 83.6 ps | 114.8 ps | 119.9 ps | 62.6 ps | core |
+| Core DRC errors, LVS | 0, match | drawn core | 0, match | | | | pulse_core |
+| Model amplitude against transistors | 10% | | not built, open | | | | model |
+| Logic testbench, reset test, flow | 0 failures, slack 0 | | not built, open | | | | logic, flow |
 
-The amplitude stretch goal is met at tt (1.457 Vpp against 1.2 V), and the energy stretch goal is missed (15.6 pJ against 10 pJ). The amplitude at ss_hot has only 2% of margin on the schematic. The step row is also missed at one corner crossing (ss MOS with bcs passives, 21.9 ps), which `doc/crossings.rst` records with the other crossings.
+Every binding row that is built is met on the extracted core. The amplitude stretch goal is met at tt (1.408 Vpp against 1.2 V), and the energy stretch goal is missed (15.2 pJ against 10 pJ). The schematic misses the step row at ss_hot and ss_cold and the amplitude at ss_hot. Its wire-load estimates take the extraction's totals per net and put them all to ground, where the extraction has much of them between a net and its neighbours and supplies; which estimate makes the difference was not isolated by a run. The rows are judged on the extracted core. The step row is also missed at one corner crossing (ss MOS with bcs passives, 22.4 ps), and with VDDRF up before VDD one pulse leaves as VDD rises at ff_cold, so the datasheet asks for VDD first; `doc/crossings.rst` records both, and both are on the pending list.
 
 The datasheet (`doc/datasheet.rst`) has the pin table, the trim procedure and the curves; `doc/architecture.rst` describes the blocks, `doc/layout.rst` the drawn core, and `doc/design_review.rst` every reviewed case with the run that covers it.
 
 ## Getting started
 
-You need the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`), ngspice, xschem, Magic, netgen, KLayout with its Python module in `$PYTHON_EXE`, Python 3 with venv, and the `signoff` command. `signoff` is the project's sign-off tool: it runs the benches at every corner and holds each figure to the specification, and only a run whose last line reads `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failures that are all on the pending list (`signoff/pending`). In this revision `signoff run signoff/pulse_core.toml` (the drawn core alone) ends `SIGNOFF PASS`, and `signoff run signoff/biedgepulser.toml` (the whole circuit) ends `SIGNOFF OPEN`, so the block is not signed off.
+You need the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`), ngspice, xschem, Magic, netgen, KLayout with its Python module in `$PYTHON_EXE`, Python 3 with venv, and the `signoff` command. `signoff` is the project's sign-off tool: it runs the benches at every corner and holds each figure to the specification, and only a run whose last line reads `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failures that are all on the pending list (`signoff/pending`). In this revision `signoff run signoff/pulse_core.toml` (the drawn core alone) ends `SIGNOFF PASS`, and `signoff run signoff/biedgepulser.toml` (the whole circuit on the extracted core) ends `SIGNOFF OPEN`, because the model, logic and flow rows are not built, so the block is not signed off.
 
 Run the whole circuit at typical and plot its pulse and spectrum (into `build/demo/`):
 

@@ -277,9 +277,11 @@ Idle PRBS9 register in every whole-circuit run
    that a listed block uses; it is now a PMOS with its gate on VSS. The bench
    holds 1 ps steps only around the clocks that should send a pulse, which
    cut its run from 10.9 to 6.5 core-minutes on the first circuit; on the
-   final one it takes 8.9 core-minutes. The whole CI now takes 93
+   final one it takes 8.9 core-minutes. The whole CI took 93
    core-minutes (26 minutes on 8 cores) in a clean clone, of which the
-   benches take 81.
+   benches took 81. With the extracted core in every whole-circuit bench it
+   takes 117 core-minutes (27 minutes), of which the benches take 106, close
+   to the 120 core-minute budget.
 
 Decoupling
 ~~~~~~~~~~

@@ -256,8 +256,8 @@ case is on the pending list (``signoff/pending``).
        PRBS_EN low (``spice/prbs9_idle.spice``), and bench ``prbs`` keeps it
        as transistors for 20 clocks at tt.
      - Row ``prbs_function`` and the planted fault ``fault_circuit``, and each
-       bench's ``core_minutes``: the whole CI took 93 core-minutes (26 minutes
-       on 8 cores) in a clean clone.
+       bench's ``core_minutes``: the whole CI, with the extracted core, took
+       117 core-minutes (27 minutes on 8 cores) in a clean clone.
    * - V6
      - The decoupling was 0.57 mm2 of MIM, more than the reference design's
        whole die.

@@ -52,7 +52,7 @@ Run the whole circuit at typical and plot its pulse and spectrum (into `build/de
 
     make demo
 
-Run the tests and the whole sign-off, as CI does (26 minutes on 8 cores and 93 core-minutes in a clean clone, of which the benches took 81 core-minutes and the planted PRBS9 fault 8 minutes):
+Run the tests and the whole sign-off, as CI does (27 minutes on 8 cores and 117 core-minutes in a clean clone at commit 75393a6, of which the benches on the extracted core took 106 core-minutes and the planted PRBS9 fault 7 minutes):
 
     make test
 

@@ -2,6 +2,7 @@
 
 import json
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -36,10 +37,13 @@ EDGE_SPACING = 4e-12
 EDGE_START = -0.33e-9
 GATE_WINDOW = (-0.08e-9, 0.3e-9)
 
-# Spread of the width at a fixed code before trim, from the recorded
-# 16-sample mismatch run at tt. It is an input of the model.
-SIGMA_TAU_MISMATCH = 9.7e-12
-MISMATCH_SOURCE = "recorded 16-sample mismatch run at tt, width at a fixed code before trim"
+# mismatch samples of the core alone at the kept code
+# A sample whose pulse is under RUNT_FRACTION of the nominal height at that code is a runt.
+MISMATCH_SEEDS = range(1, 9)
+RUNT_FRACTION = 0.9
+
+# The extraction names net A after the edge gate's input and net B after the tuned cell's output.
+EXTRACTED_EDGES = {"xcore.a": "xcore.xgate_a", "xcore.b": "xcore.xtuned_outn"}
 MISMATCH_DRAWS = 4000
 MISMATCH_SEED = 1
 
@@ -97,6 +101,15 @@ def locate_pulse(folder, vdd, vddrf):
     return t_pulse, t_fall - t_rise, t_pulse - t_fall, runs
 
 
+def core_deck(parameters, header=None, extra=()):
+    """core_codes.sp composed for this corner, with the A and B probes named as the core's view names them."""
+    text = bench.compose(DECKS / "core_codes.sp", parameters, header=header, extra=[f'.include "{STDCELL}"', *extra])
+    if "xgate" not in bench.subcircuits(text).get("pulse_core", {}):
+        for probe, net in EXTRACTED_EDGES.items():
+            text = re.sub(rf"(?<![\w.]){re.escape(probe)}(?![\w.])", net, text)
+    return text
+
+
 def core_windows(folder, parameters, fall):
     """Breakpoint windows of the core sweep, placed from a coarse run of the core at the middle code.
 
@@ -105,14 +118,57 @@ def core_windows(folder, parameters, fall):
     """
     code = trim.CODES // 2
     coarse = {**parameters, "first_code": code, "last_code": code, "max_step": CORE_STEP}
-    text = bench.compose(DECKS / "core_codes.sp", coarse, extra=[f'.include "{STDCELL}"'])
-    bench.run(text, folder / "core_locate", "core")
+    bench.run(core_deck(coarse), folder / "core_locate", "core")
     waves = waveform.read_wrdata(folder / "core_locate" / f"gate_{code}", blocks.CORE_NAMES)
     t, v_g = waves["v(g)"]
     t_0 = model.gate_figures(t, v_g - waves["v(vssrf_chip)"][1])["t_0"]
     edges, start, stop = t_0 + EDGE_START, t_0 + GATE_WINDOW[0], t_0 + GATE_WINDOW[1]
     windows = [(fall, edges - CELL_SPACING, CELL_SPACING), (edges, start - EDGE_SPACING, EDGE_SPACING), (start, stop)]
     return windows, t_0
+
+
+def mismatch_spread(folder, parameters, windows, code, nominal, vddrf):
+    """Spread of the width at one code over mismatch samples of the core alone, at the bench's corner.
+
+    Each sample is the corner header with the kit's mismatch sections and
+    its own seed. A sample with a full-height pulse is offset by its gate
+    FWHM less the nominal one. A runt or a missing pulse is offset by its
+    A-to-B edge separation less the nominal one, since the gate and buffer
+    cannot show that width. Returns sigma_tau, the samples and their core-minutes.
+    """
+    start = bench.core_minutes()
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    except (KeyError, OSError) as error:
+        raise ValueError(f"can't read the corner header: {error}") from error
+    samples = []
+    for seed in MISMATCH_SEEDS:
+        sample = (folder / "mismatch" / f"seed_{seed}").resolve()
+        sample.mkdir(parents=True, exist_ok=True)
+        (sample / "header.spice").write_text(blocks.mismatch_header(header, seed))
+        text = core_deck({**parameters, "first_code": code, "last_code": code}, header=str(sample / "header.spice"),
+                         extra=bench.breakpoints(windows))
+        bench.run(text, sample, "core")
+        figures = blocks.gate_code(sample, code, vddrf)
+
+        # offset by the gate FWHM where the pulse is whole, else by the edges
+        if figures["width"] == 0:
+            kind = "no pulse"
+        elif figures["height"] < RUNT_FRACTION * nominal["height"]:
+            kind = "runt"
+        else:
+            kind = "full"
+        if kind == "full":
+            offset = figures["width"] - nominal["width"]
+        else:
+            offset = figures["separation"] - nominal["separation"]
+        samples.append({"seed": seed, "kind": kind, "offset": offset,
+                        **{name: figures[name] for name in ("width", "height", "reading", "separation")}})
+        print(f"mismatch seed {seed}: {kind:8s} FWHM {figures['width'] * 1e12:6.1f} ps, "
+              f"height {figures['height']:.3f} V, A to B {figures['separation'] * 1e12:6.1f} ps, "
+              f"offset {offset * 1e12:+6.1f} ps", flush=True)
+    sigma_tau = model.width_spread([sample["offset"] for sample in samples])
+    return sigma_tau, samples, bench.core_minutes() - start
 
 
 def commit():
@@ -143,9 +199,7 @@ def main():
     print(f"core alone: gate rises {(t_0 - fall) * 1e9:.3f} ns after the falling edge")
 
     # run the core alone at every code, the step under 1 ps only around its gate pulse
-    text = bench.compose(DECKS / "core_codes.sp", {**parameters, "max_step": CORE_STEP},
-                         extra=[f'.include "{STDCELL}"', *bench.breakpoints(windows)])
-    bench.run(text, folder / "core", "core")
+    bench.run(core_deck({**parameters, "max_step": CORE_STEP}, extra=bench.breakpoints(windows)), folder / "core", "core")
     transients += trim.CODES
     codes = blocks.gate_codes(folder / "core", vddrf)
     for code, figures in enumerate(codes):
@@ -158,15 +212,28 @@ def main():
     print(f"gate at code {code}: tau {gate['tau'] * 1e12:.2f} ps, t_r {gate['t_r'] * 1e12:.2f} ps, "
           f"t_f {gate['t_f'] * 1e12:.2f} ps, A_peak {gate['A_peak']:.4f} V, S / tau {gate['S'] / gate['tau']:.4f} V")
 
+    # take the spread of the width at the kept code from mismatch samples at this corner
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    seeds = f"seeds {MISMATCH_SEEDS[0]} to {MISMATCH_SEEDS[-1]}"
+    print(f"mismatch samples of the core alone at code {code}, {seeds}: nominal FWHM "
+          f"{codes[code]['width'] * 1e12:.1f} ps, A to B {codes[code]['separation'] * 1e12:.1f} ps, "
+          f"runt under {RUNT_FRACTION * codes[code]['height']:.3f} V", flush=True)
+    sigma_tau, samples, sample_minutes = mismatch_spread(folder, {**parameters, "max_step": CORE_STEP}, windows,
+                                                         code, codes[code], vddrf)
+    transients += len(samples)
+    short = sum(sample["kind"] != "full" for sample in samples)
+    print(f"mismatch spread at code {code}: sigma_tau {sigma_tau * 1e12:.2f} ps from {len(samples)} samples, "
+          f"{short} of them offset by their edges for a runt or no pulse, {sample_minutes:.3f} core-minutes")
+
     # add trim quantisation and mismatch
     _, error, half_step = model.trim_quantisation(widths)
     readings = [figures["reading"] for figures in codes]
-    kept = model.trimmed_widths(widths, SIGMA_TAU_MISMATCH, MISMATCH_DRAWS, MISMATCH_SEED, readings=readings)
+    kept = model.trimmed_widths(widths, sigma_tau, MISMATCH_DRAWS, MISMATCH_SEED, readings=readings)
     inside = np.mean(np.abs(kept - trim.TARGET) <= 6e-12)
     print(f"trim quantisation: width error {error * 1e12:+.2f} ps at code {code}, half step {half_step * 1e12:.2f} ps")
-    print(f"mismatch: sigma {SIGMA_TAU_MISMATCH * 1e12:.1f} ps before trim (input figure: {MISMATCH_SOURCE}); "
-          f"after trim sigma {np.std(kept) * 1e12:.2f} ps, {inside * 100:.1f} % within 75 +/- 6 ps "
-          f"({MISMATCH_DRAWS} draws, seed {MISMATCH_SEED})")
+    print(f"trim yield: sigma {sigma_tau * 1e12:.2f} ps before trim (from {len(samples)} mismatch samples of the "
+          f"core alone at code {code} at {corner}, {seeds}); after trim sigma {np.std(kept) * 1e12:.2f} ps, "
+          f"{inside * 100:.1f} % within 75 +/- 6 ps ({MISMATCH_DRAWS} draws, seed {MISMATCH_SEED})")
 
     # find each detector's trip point at that code
     bench.run(bench.compose(DECKS / "cell_trip.sp", {"code": code}), folder / "trip", "trip")
@@ -239,11 +306,12 @@ def main():
 
     # keep the figures for the records too long for CI
     summary = {
-        "corner": os.environ.get("SIGNOFF_CORNER", "unknown"), "commit": commit(), "vdd": vdd, "vdd_rf": vddrf,
+        "corner": corner, "commit": commit(), "vdd": vdd, "vdd_rf": vddrf,
         "V_0": V_0,
         "code": code, "widths": widths, "readings": readings, "gate": gate,
         "trips": trips, "I_L": I_L, "sigma_edge": sigma_edge, "sigma_t": sigma_t,
-        "sigma_tau_mismatch": SIGMA_TAU_MISMATCH, "vpp": pulse["Vpp"], "vpp_transistor": vpp_transistor,
+        "sigma_tau_mismatch": sigma_tau, "mismatch_samples": samples,
+        "vpp": pulse["Vpp"], "vpp_transistor": vpp_transistor,
     }
     (folder / "model.json").write_text(json.dumps(summary, indent=1) + "\n")
 
@@ -254,6 +322,9 @@ def main():
     if np.isfinite(np.min(margin)):
         print(f"mask_margin_db_model = {np.min(margin):.2f}")
     print(f"code = {code}")
+    print(f"sigma_tau_ps = {sigma_tau * 1e12:.2f}")
+    print(f"trim_yield_pct_model = {inside * 100:.1f}")
+    print(f"mismatch_core_minutes = {sample_minutes:.3f}")
     print(f"transients = {transients}")
     print(f"core_minutes = {bench.core_minutes():.3f}")
 

@@ -292,6 +292,40 @@ def test_trimmed_widths_repeat_with_their_seed_and_stay_within_half_a_step():
     assert np.std(first) == pytest.approx(10 * PS / np.sqrt(12), rel=0.1)
 
 
+def test_trim_cannot_correct_a_flat_curve_so_the_spread_passes_through():
+    widths = np.full(16, 75 * PS)
+    kept = model.trimmed_widths(widths, 12 * PS, 4000, seed=2)
+    assert np.std(kept) == pytest.approx(12 * PS, rel=0.05)
+
+
+@pytest.mark.parametrize(
+    "widths, sigma_tau",
+    [(np.array([]), 9.7 * PS), (np.array([75 * PS]), 9.7 * PS), (np.arange(16) * PS, np.nan),
+     (np.arange(16) * PS, -1 * PS), (np.where(np.arange(16) == 3, np.nan, np.arange(16) * PS), 9.7 * PS)],
+    ids=["empty", "one code", "nan spread", "negative spread", "nan width"],
+)
+def test_garbled_trim_input_fails(widths, sigma_tau):
+    with pytest.raises(ValueError):
+        model.trimmed_widths(widths, sigma_tau, 10, seed=1)
+
+
+def test_spread_of_the_offsets_is_their_standard_deviation():
+    assert model.width_spread(np.array([-5, 0, 5]) * PS) == pytest.approx(5 * PS, rel=1e-9)
+    offsets = np.array([-9, 15, 39, 3, 27]) * PS
+    assert model.width_spread(offsets) == pytest.approx(np.sqrt(360) * PS, rel=1e-9)
+    assert model.width_spread(offsets + 40 * PS) == pytest.approx(np.sqrt(360) * PS, rel=1e-9)
+
+
+@pytest.mark.parametrize(
+    "offsets",
+    [[], [1 * PS, 2 * PS], [1 * PS, np.nan, 3 * PS], [1 * PS, np.inf, 3 * PS], [[1 * PS, 2 * PS, 3 * PS]]],
+    ids=["empty", "two", "nan", "infinite", "nested"],
+)
+def test_too_few_or_garbled_offsets_fail(offsets):
+    with pytest.raises(ValueError):
+        model.width_spread(offsets)
+
+
 # jitter from noise
 
 def test_white_noise_charge_gives_the_textbook_jitter():
@@ -379,9 +413,15 @@ def test_trip_point_and_its_failures(tmp_path):
         blocks.trip_point(tmp_path / "flat", 1.2)
 
 
-def write_core_codes(folder, t, v_g):
+def edge(t, fall, rise, vdd=1.2):
+    """A node that falls through vdd / 2 at fall and rises through it at rise, with 50 ps edges."""
+    return vdd * np.clip(0.5 + np.maximum(fall - t, t - rise) / 50e-12, 0, 1)
+
+
+def write_core_codes(folder, t, v_g, a_rise=3.45e-9, b_rise=3.53e-9):
     columns = []
-    for values in (v_g, t * 0, np.clip((t - 2.5e-9) * 2e9, 0, 1.2), np.clip((t - 2.55e-9) * 2e9, 0, 1.2)):
+    for values in (v_g, t * 0, np.clip((t - 2.5e-9) * 2e9, 0, 1.2), np.clip((t - 2.55e-9) * 2e9, 0, 1.2),
+                   edge(t, 2.4e-9, a_rise), edge(t, 2.45e-9, b_rise)):
         columns += [t, values]
     for code in range(16):
         np.savetxt(folder / f"gate_{code}", np.column_stack(columns))
@@ -399,6 +439,70 @@ def test_core_codes_weigh_time_evenly_on_uneven_steps(tmp_path):
     assert codes[7]["reading"] == pytest.approx(expected, rel=1e-3)
     assert abs(trim.monitor_width(t, v_g, 1.2) - expected) > 3 * PS
     assert codes[7]["width"] == pytest.approx(75 * PS, abs=0.1 * PS)
+
+
+def test_one_code_of_a_sample_with_a_runt_and_with_no_pulse(tmp_path):
+    t = np.arange(0, 4001, 0.5) * PS
+    write_core_codes(tmp_path, t, np.interp(t, np.array([0, 3.5, 3.52, 3.555, 3.575, 4]) * 1e-9, [0, 0, 0.5, 0.5, 0, 0]))
+    runt = blocks.gate_code(tmp_path, 5, 1.2)
+    assert runt["width"] == pytest.approx(55 * PS, abs=0.1 * PS)
+    assert runt["height"] == pytest.approx(0.5, abs=1e-3)
+    assert runt["separation"] == pytest.approx(80 * PS, abs=0.1 * PS)
+    write_core_codes(tmp_path, t, np.where(t > 3.5e-9, 0.05, 0.0))
+    assert blocks.gate_code(tmp_path, 5, 1.2)["width"] == 0
+    with pytest.raises(ValueError):
+        blocks.gate_code(tmp_path / "missing", 5, 1.2)
+
+
+@pytest.mark.parametrize("order", ["A first", "B first"])
+def test_edge_separation_takes_the_last_rises_in_order(order):
+    t = np.arange(0, 4001, 0.5) * PS
+    first, second = 3.45e-9, 3.52e-9
+    a_rise, b_rise = (first, second) if order == "A first" else (second, first)
+    separation = blocks.edge_separation(t, edge(t, 2.4e-9, a_rise), edge(t, 2.45e-9, b_rise, vdd=1.08))
+    assert separation == pytest.approx((b_rise - a_rise), abs=0.05 * PS)
+
+
+@pytest.mark.parametrize("case", ["flat A", "B never rises", "nan", "short"])
+def test_garbled_edges_fail(case):
+    t = np.arange(0, 4001, 0.5) * PS
+    a, b = edge(t, 2.4e-9, 3.45e-9), edge(t, 2.45e-9, 3.53e-9)
+    if case == "flat A":
+        a = np.full_like(t, 1.2)
+    elif case == "B never rises":
+        b = np.where(t < 2.45e-9, 1.2, 0.0)
+    elif case == "nan":
+        b[100] = np.nan
+    else:
+        t, a, b = t[:2], a[:2], b[:2]
+    with pytest.raises(ValueError):
+        blocks.edge_separation(t, a, b)
+
+
+def write_library(folder):
+    (folder / "cornerMOSlv.lib").write_text(".LIB mos_ss\n.ENDL mos_ss\n.LIB mos_ss_mismatch\n.ENDL mos_ss_mismatch\n")
+    (folder / "cornerDIO.lib").write_text(".LIB dio_ss\n.ENDL dio_ss\n")
+
+
+def test_mismatch_header_takes_the_mismatch_sections_and_the_seed(tmp_path):
+    write_library(tmp_path)
+    header = (f"* ss_hot\n.lib {tmp_path}/cornerMOSlv.lib mos_ss\n.lib {tmp_path}/cornerDIO.lib dio_ss\n"
+              ".option seed=1 method=gear\n.temp 125\n")
+    sample = blocks.mismatch_header(header, 7).split("\n")
+    assert f".lib {tmp_path}/cornerMOSlv.lib mos_ss_mismatch" in sample
+    assert f".lib {tmp_path}/cornerDIO.lib dio_ss" in sample
+    assert ".option seed=7 method=gear" in sample
+    assert ".option seed=7" in blocks.mismatch_header(header.replace("seed=1 ", ""), 7).split("\n")
+
+
+@pytest.mark.parametrize("case", ["no twin", "missing library", "seed 0", "fractional seed"])
+def test_mismatch_header_that_cannot_draw_fails(tmp_path, case):
+    write_library(tmp_path)
+    lines = {"no twin": f".lib {tmp_path}/cornerDIO.lib dio_ss", "missing library": f".lib {tmp_path}/none.lib mos_ss"}
+    header = lines.get(case, f".lib {tmp_path}/cornerMOSlv.lib mos_ss") + "\n.option seed=1\n"
+    seed = {"seed 0": 0, "fractional seed": 2.5}.get(case, 3)
+    with pytest.raises(ValueError):
+        blocks.mismatch_header(header, seed)
 
 
 def test_charge_time_of_a_ramp():

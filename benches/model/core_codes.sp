@@ -57,21 +57,22 @@ Xcore in_chip fix_chip tune_chip d_chip g vdd_chip vss_chip vddrf_chip vssrf_chi
 
 * codes first_code to last_code in one session, with steps up to max_step
 * The model bench runs it coarse at one code to find the gate pulse, then at every code with
-* breakpoints that hold the step under 1 ps around the pulse.
+* breakpoints that hold the step under 1 ps around the pulse, then once at the kept code for
+* each mismatch sample.
 .param first_code=0 last_code=15 max_step=1p
 .csparam first_code={first_code}
 .csparam last_code={last_code}
 .csparam max_step={max_step}
 .control
 set num_threads=1
-save g vssrf_chip xcore.xfixed.xn xcore.xtuned.xn
+save g vssrf_chip xcore.xfixed.xn xcore.xtuned.xn xcore.a xcore.b
 let code = first_code
 while code <= last_code
   alterparam code = $&code
   reset
   tran 1p $&stop 0 $&max_step
   set gatefile = gate_$&code
-  wrdata $gatefile v(g) v(vssrf_chip) v(xcore.xfixed.xn) v(xcore.xtuned.xn)
+  wrdata $gatefile v(g) v(vssrf_chip) v(xcore.xfixed.xn) v(xcore.xtuned.xn) v(xcore.a) v(xcore.b)
   let code = code + 1
 end
 .endc

@@ -7,7 +7,7 @@ import numpy as np
 
 from . import bench, model, trim, waveform
 
-CORE_NAMES = ["v(g)", "v(vssrf_chip)", "v(xcore.xfixed.xn)", "v(xcore.xtuned.xn)"]
+CORE_NAMES = ["v(g)", "v(vssrf_chip)", "v(xcore.xfixed.xn)", "v(xcore.xtuned.xn)", "v(xcore.a)", "v(xcore.b)"]
 CELLS = ("fixed", "tuned")
 GRID_STEP = 0.5e-12
 
@@ -15,29 +15,90 @@ GRID_STEP = 0.5e-12
 def gate_codes(folder, vddrf):
     """Per-code figures of the core-alone run: FWHM and WMON reading at G, and the pulse at G against VSSRF.
 
-    Returns a list of 16 dicts with width and reading (both in s, as the
-    trim bench takes them from v(G)), height (V) and the records t, vgs,
-    xn_fixed and xn_tuned.
+    Returns a list of 16 dicts, one per code, as gate_code gives them.
     """
-    codes = []
-    for code in range(trim.CODES):
-        waves = waveform.read_wrdata(Path(folder) / f"gate_{code}", CORE_NAMES)
+    return [gate_code(folder, code, vddrf) for code in range(trim.CODES)]
 
-        # resample, since the baselines are medians of the samples and the run steps unevenly
-        uniform = {name: waveform.uniform(t, y, GRID_STEP) for name, (t, y) in waves.items()}
-        t, v_g = uniform["v(g)"]
-        vgs = v_g - uniform["v(vssrf_chip)"][1]
-        width, height = trim.gate_width(t, v_g)
-        codes.append({
-            "width": width,
-            "height": height,
-            "reading": trim.monitor_width(t, v_g, vddrf),
-            "t": t,
-            "vgs": vgs,
-            "xn_fixed": uniform["v(xcore.xfixed.xn)"][1],
-            "xn_tuned": uniform["v(xcore.xtuned.xn)"][1],
-        })
-    return codes
+
+def gate_code(folder, code, vddrf):
+    """Figures of one code of the core-alone run, from its file gate_CODE.
+
+    Returns a dict with width and reading (both in s, as the trim bench
+    takes them from v(G), a width of 0 for no pulse), height (V), the
+    separation of the A and B edges (s) and the records t, vgs, xn_fixed
+    and xn_tuned.
+    """
+    waves = waveform.read_wrdata(Path(folder) / f"gate_{code}", CORE_NAMES)
+
+    # resample, since the baselines are medians of the samples and the run steps unevenly
+    uniform = {name: waveform.uniform(t, y, GRID_STEP) for name, (t, y) in waves.items()}
+    t, v_g = uniform["v(g)"]
+    width, height = trim.gate_width(t, v_g)
+    return {
+        "width": width,
+        "height": height,
+        "reading": trim.monitor_width(t, v_g, vddrf),
+        "separation": edge_separation(*uniform["v(xcore.a)"], uniform["v(xcore.b)"][1]),
+        "t": t,
+        "vgs": v_g - uniform["v(vssrf_chip)"][1],
+        "xn_fixed": uniform["v(xcore.xfixed.xn)"][1],
+        "xn_tuned": uniform["v(xcore.xtuned.xn)"][1],
+    }
+
+
+def edge_separation(t, a, b):
+    """Time from the last rise of A to the last rise of B, each through half its own swing (s).
+
+    A starts the pulse at the edge gate and B ends it, so this is the width
+    that the two delay cells ask for, whether or not the gate and buffer
+    can make it. It is negative where B rises first.
+    """
+    t, a, b = (np.asarray(x, float) for x in (t, a, b))
+    if t.ndim != 1 or t.shape != a.shape or t.shape != b.shape or len(t) < 3 or np.any(np.diff(t) <= 0):
+        raise ValueError("garbled edge records")
+    _finite_records(t, a, b)
+    times = []
+    for name, v in (("A", a), ("B", b)):
+        level = (np.max(v) + np.min(v)) / 2
+        rising = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
+        if np.ptp(v) < 0.1 or len(rising) == 0:
+            raise ValueError(f"{name} never rises")
+        k = rising[-1]
+        times.append(t[k] + (level - v[k]) / (v[k + 1] - v[k]) * (t[k + 1] - t[k]))
+    return float(times[1] - times[0])
+
+
+def mismatch_header(text, seed):
+    """The corner header as one mismatch sample, drawn with seed.
+
+    Each .lib section whose file also holds SECTION_mismatch is replaced by
+    it, as the kit's MOS, resistor, capacitor and HBT sections are, and the
+    seed replaces the one in the .option line. Raises ValueError when no
+    section has a mismatch twin.
+    """
+    if seed != int(seed) or seed < 1:
+        raise ValueError(f"seed {seed} is not a whole number from 1 up")
+    lines, switched, seeded = [], 0, False
+    for line in text.split("\n"):
+        words = line.split()
+        if len(words) == 3 and words[0].lower() == ".lib":
+            path, section = words[1].strip("'\""), words[2]
+            try:
+                library = Path(path).read_text(errors="replace")
+            except OSError as error:
+                raise ValueError(f"can't read the model library {path}: {error}") from error
+            if re.search(rf"^\s*\.lib\s+{re.escape(section)}_mismatch\s*$", library, re.I | re.M):
+                line = f"{words[0]} {words[1]} {section}_mismatch"
+                switched += 1
+        elif words and words[0].lower() == ".option" and re.search(r"\bseed\s*=", line, re.I):
+            line = re.sub(r"\bseed\s*=\s*\S+", f"seed={int(seed)}", line, flags=re.I)
+            seeded = True
+        lines.append(line)
+    if not switched:
+        raise ValueError("no model section of the corner header has a mismatch twin")
+    if not seeded:
+        lines.append(f".option seed={int(seed)}")
+    return "\n".join(lines)
 
 
 def driver_table(path):
@@ -176,6 +237,11 @@ def currents(log_text):
             raise ValueError(f"no operating current of the {cell} cell in the noise log")
         found[cell] = float(match[1])
     return found
+
+
+def _finite_records(*records):
+    if not all(np.all(np.isfinite(record)) for record in records):
+        raise ValueError("a record holds a value that is not finite")
 
 
 def _numbers(path, columns):

@@ -380,14 +380,30 @@ def trimmed_widths(widths, sigma_tau, draws, seed, target=75e-12, readings=None)
     """
     widths = np.asarray(widths, float)
     readings = widths if readings is None else np.asarray(readings, float)
+    if widths.ndim != 1 or len(widths) < 2:
+        raise ValueError("need the width of two or more codes")
     _finite("the widths", widths, readings)
     if readings.shape != widths.shape:
         raise ValueError("one reading for each width")
-    if not (sigma_tau >= 0 and draws > 0):
-        raise ValueError("sigma_tau must not be negative and draws must be positive")
+    if not (np.isfinite(sigma_tau) and sigma_tau >= 0 and draws > 0):
+        raise ValueError("sigma_tau must be finite and not negative, and draws must be positive")
     offsets = np.random.default_rng(seed).normal(0.0, sigma_tau, draws)
     kept = np.argmin(np.abs(readings[None, :] + offsets[:, None] - target), axis=1)
     return widths[kept] + offsets
+
+
+def width_spread(offsets):
+    """Spread sigma_tau of the width at one code over mismatch samples, from each sample's offset (s).
+
+    The offset of a sample is its width less the nominal width at the same
+    code. This is the sample standard deviation, and three or more samples
+    are needed.
+    """
+    offsets = np.asarray(offsets, float)
+    if offsets.ndim != 1 or len(offsets) < 3:
+        raise ValueError("need the offsets of three or more samples")
+    _finite("the offsets", offsets)
+    return float(np.std(offsets, ddof=1))
 
 
 # Timing jitter from .noise

@@ -350,8 +350,8 @@ table measured in the drawn core, and the filter's transimpedance and drain
 impedance from an AC run. The drain current is solved step by step against
 the drain voltage that it makes, so compression at the fast corner is in the
 pulse. The model adds trim quantisation, the spread of the trimmed width from
-a recorded mismatch spread, and a jitter estimate from .noise of the delay
-cells, and computes the OOK spectrum with its lines and continuous part. The
+mismatch samples of the core alone at the same corner, and a jitter estimate
+from .noise of the delay cells, and computes the OOK spectrum with its lines and continuous part. The
 pulse bench's mask margin uses that spectrum code on the transistor pulse.
 ``doc/model.rst`` describes its use and records.
 

@@ -264,12 +264,12 @@ These cases fall outside the rows above and are still open:
   75 ps in every 10 ns (pulse_core layout note, section Driver straps and
   current loop).
 - Under mismatch the 16 samples of the extracted core all trim within
-  75 +/- 6 ps at tt, but the model, which adds a spread of 9.7 ps to every
-  code's width at each corner, keeps 91.6 % of 100000 draws within it at
-  ss_hot and 98.6 % at tt (``make model`` on the model testbench's run,
-  recorded in the Pulse model note, section Records). Expect some parts to
-  trim outside the row at the slow corners until a larger mismatch run
-  settles this.
+  75 +/- 6 ps at tt. The model takes the spread before trim from 8 mismatch
+  samples of the core alone at each corner, 11.8 ps at tt and 22.3 ps at
+  ss_hot, and keeps 96.4 % of its draws within the row at tt and 72.3 % at
+  ss_hot, where code 0 is too wide for a sample much wider than nominal
+  (model testbench, recorded in the Pulse model note, section Mismatch
+  samples). Expect some parts to trim outside the row at the slow corners.
 - Only the core (pulse_core) is drawn. The filter with its inductors, the
   DAC, the monitor, the decoupling and the placed logic are not assembled
   into one layout yet, and the inductors are lumped models with Q of 10.

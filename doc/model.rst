@@ -56,9 +56,10 @@ OOK spectrum
 Trim quantisation and mismatch
    The model keeps the code whose WMON reading is nearest 75 ps, reports the
    width error there and half the larger step beside it. Mismatch adds an
-   offset of spread 9.7 ps to every code's width. That figure is an input, the
-   spread at a fixed code before trim from the recorded 16-sample mismatch run
-   at tt. The trim then keeps the code nearest 75 ps once more.
+   offset of spread sigma_tau to every code's width, and the trim then keeps
+   the code nearest 75 ps once more. sigma_tau is the spread of the width at
+   the kept code over 8 mismatch samples (seeds 1 to 8) of the core alone,
+   simulated by the bench at its own corner (see `Mismatch samples`_).
 
 Jitter estimate
    ngspice has no periodic noise analysis and its devices are silent in
@@ -93,6 +94,9 @@ corner, through the kit header and cells that signoff gives the bench.
    * - Clock high phase and delay to the pulse
      - ``one_pulse.sp``
      - Whole circuit with a 20 ps step, one pulse found from the gate waveform
+   * - Spread of the width at the kept code, sigma_tau
+     - ``core_codes.sp``
+     - Core alone at the kept code with the kit's mismatch models, 8 fixed seeds, same clock and breakpoints as the sweep
    * - Detector trip points
      - ``cell_trip.sp``
      - DC sweep of each cell's XN
@@ -124,11 +128,13 @@ Model bench
 
 The bench ``model`` (``python3 benches/model.py``) locates the whole circuit's
 pulse, locates the core's own gate pulse with a coarse run at code 8, runs the
-core at every code, keeps the code as the tester does, measures
-the driver, the filter and the cells' noise at that code, builds the model's
-pulse and then runs the whole circuit once at that code. It prints ``vpp``
-(model), ``vpp_transistor``, ``vpp_error_pct``, ``jitter_fs_estimate`` (the pulse
-position), ``mask_margin_db_model``, ``code``, ``transients`` and
+core at every code, keeps the code as the tester does, draws the mismatch
+samples at that code, measures the driver, the filter and the cells' noise
+there, builds the model's pulse and then runs the whole circuit once at that
+code. It prints ``vpp`` (model), ``vpp_transistor``, ``vpp_error_pct``,
+``jitter_fs_estimate`` (the pulse position), ``mask_margin_db_model``, ``code``,
+``sigma_tau_ps``, ``trim_yield_pct_model`` (share of 4000 draws, seed 1, kept
+within 75 +/- 6 ps), ``mismatch_core_minutes``, ``transients`` and
 ``core_minutes``, and it writes ``model.json`` for the records below. A missing
 or garbled block figure stops it with a non-zero exit. Its rows are
 model_agreement (the specification's, at most 10 %) and model_amplitude (the
@@ -204,9 +210,10 @@ decoupling.
      - 3.50
      - 3.21
 
-Each corner takes 19 transients (16 core codes, the coarse run of the core, the
-locating run and the run at the kept code), and the bench takes 2.9 to 3.5
-core-minutes a corner. In the ``.noise`` runs the PMOS loads make about
+At that commit each corner took 19 transients (16 core codes, the coarse run
+of the core, the locating run and the run at the kept code) and 2.9 to 3.5
+core-minutes. The mismatch samples now add 8 transients and about one
+core-minute a corner. In the ``.noise`` runs the PMOS loads make about
 97.5 % of the jitter variance, the NMOS devices about 2 % and the DAC's rppd
 string 0.02 to 0.33 %.
 
@@ -282,6 +289,65 @@ You can compare the two with ``signoff sim signoff/biedgepulser.toml model
 The core sweep alone took 197 s at tt before and 120 s with breakpoints only
 around the gate pulse, measured by hand on the composed deck.
 
+Mismatch samples
+~~~~~~~~~~~~~~~~
+
+Each sample runs ``core_codes.sp`` at the kept code alone, with the sweep's
+clock and breakpoints and with the corner header changed in two ways. Every
+kit section that has a mismatch twin takes it (for example ``mos_ss`` becomes
+``mos_ss_mismatch``, and likewise the resistor, capacitor and HBT sections),
+and the ``.option`` line takes the sample's seed. The diode section has no twin
+and stays. The bench fails when no section has a twin.
+
+Each sample gives an offset from the nominal run at the same code. A sample
+whose gate pulse reaches 0.9 of the nominal height is offset by its gate FWHM
+less the nominal FWHM. At the slow corners the pulse path cannot make a full-height
+pulse much under 70 ps, so a sample that asks for less gives a runt or no
+pulse at all. Such a sample is kept, and it is offset by the time from the
+rise of A to the rise of B at the edge gate, less the nominal time. Those
+edges come from the two delay cells and occur whether or not the gate and
+buffer can make the pulse. sigma_tau is the sample standard deviation of the
+8 offsets (``model.width_spread``). The bench prints each sample with its
+kind (full, runt or no pulse), FWHM, height, A-to-B time and offset.
+
+In the tt run below the A-to-B offset of each full sample lay within 0.6 to
+2.2 ps of its FWHM offset, the gate and buffer adding a little of their own.
+At ss_hot the sample decks were also run by hand at code 8. There the A-to-B
+offset of each sample was the same as at code 2 within 1.2 ps, so it shifts
+the whole curve as the model assumes. The FWHM offset at code 8 was 1.2 to 1.4
+times the A-to-B offset, because the gate and buffer narrow a pulse that asks
+for less than about 100 ps at ss_hot.
+
+The samples add 8 transients to the bench, 0.95 core-minutes at tt and 0.98
+at ss_hot, which brings the bench to about 4.1 core-minutes a corner. The
+figures below come from ``signoff sim signoff/biedgepulser.toml model --corner
+tt`` and then ``--corner ss_hot``, on a working tree equal to commit e955aad.
+The offsets are in ps, with r for a runt and n for no pulse.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+   * - Kept code, nominal FWHM
+     - 6, 74.2 ps
+     - 2, 77.6 ps
+   * - Offsets, seeds 1 to 8
+     - +1.4, -27.4 r, -8.9, +14.2, -10.4, -5.8, -11.9, -9.4
+     - +12.0, -38.3 n, -10.2 r, +37.3, -15.3 r, -10.8 r, -16.5 r, -8.5 r
+   * - sigma_tau
+     - 11.82 ps
+     - 22.28 ps
+   * - Trim yield within 75 +/- 6 ps (4000 draws)
+     - 96.4 %
+     - 72.3 %
+
+At ss_hot, code 0 reads 62.6 ps on WMON, so a sample more than about 13 ps
+wider than nominal cannot trim down to 75 ps. With 100000 draws (seed 1) on
+these two runs, as ``make model`` takes them, 27.7 % of the kept widths lie above 81 ps at ss_hot and
+0.005 % below 69 ps, and at tt 3.6 % above and 0.012 % below.
+
 Attempts
 ~~~~~~~~
 
@@ -342,9 +408,10 @@ PRBS9 spectrum
    plot is ``doc/plots/model_prbs9_tt.png``.
 
 Trim yield
-   100000 draws (seed 1) of the 9.7 ps offset on each corner's per-code widths
-   and WMON readings, the trim keeping the code whose reading is nearest 75 ps,
-   and the kept width held to 69 to 81 ps. Draws that push 75 ps out of the
+   100000 draws (seed 1) of an offset of spread sigma_tau, the figure that the
+   bench took from its mismatch samples at that corner, on the corner's
+   per-code widths and WMON readings, the trim keeping the code whose reading
+   is nearest 75 ps, and the kept width held to 69 to 81 ps. Draws that push 75 ps out of the
    window keep an end code, which sets the lowest and highest widths.
 
 Link budget
@@ -409,10 +476,13 @@ Link budget
      - -8.6 dB
 
 At 16 Mb/s the lines set the margin, and PRBS9 matches the independent-symbol
-figure to 0.01 dB. The trim yield misses 100 % at every corner, by the most at
-ss_hot (91.6 %), so with a spread of 9.7 ps about one part in twelve would trim
-outside 75 +/- 6 ps there. This record is the model's and does not replace the
-16-sample mismatch row on the extracted core.
+figure to 0.01 dB. The trim yield and kept width rows of this table are from
+commit ef32d76, when the bench used one spread of 9.7 ps at every corner,
+taken from a 16-sample mismatch run at tt. They read high at the slow
+corners, where the spread before trim is larger (72.3 % against 91.6 % at
+ss_hot in the run above), and must be rebuilt from a run with the bench's own
+samples. This record is the model's and does not
+replace the 16-sample mismatch row on the extracted core.
 
 At 100 Mb/s over 10 m (``make model RATE=100e6 RANGE=10``, same run) the OOK
 spectrum stands over the mask at every corner: by 8.59 dB at tt (10.600 GHz),

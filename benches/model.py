@@ -41,11 +41,11 @@ GATE_WINDOW = (-0.08e-9, 0.3e-9)
 # A sample whose pulse is under RUNT_FRACTION of the nominal height at that code is a runt.
 MISMATCH_SEEDS = range(1, 9)
 RUNT_FRACTION = 0.9
+MISMATCH_DRAWS = 4000
+MISMATCH_SEED = 1
 
 # The extraction names net A after the edge gate's input and net B after the tuned cell's output.
 EXTRACTED_EDGES = {"xcore.a": "xcore.xgate_a", "xcore.b": "xcore.xtuned_outn"}
-MISMATCH_DRAWS = 4000
-MISMATCH_SEED = 1
 
 
 def noise_shares(text, f, devices, I_L, t_c):

@@ -6,9 +6,9 @@
 
 .control
 set num_threads=1
-save xdut.gate
+save xdut.gate vssrf
 tran 1p 11.8n 0 20p
-wrdata gate v(xdut.gate)
+wrdata gate v(xdut.gate) v(vssrf)
 .endc
 
 .end

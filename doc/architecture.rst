@@ -168,19 +168,38 @@ for at least 2.2 ns.
 
 The production trim steps TRIM from 0 to 15 with CLK at 100 MHz and DATA at 1,
 reads WMON with a meter of 10 Mohm or more after at least 10 us at each code,
-and keeps the code whose reading is nearest 75 ps x f_CLK x VDDRF. A pulse of
-full height reads its FWHM; a pulse below full height reads short. The trim
-bench does exactly this from the simulated driver gate at each corner (the
-reading is the gate voltage averaged over the clock period, which is what an
-RC low-pass into an open pin settles to). The pulse and ook benches, and the
-trim bench under mismatch, find the same code by bisection on the same
+and keeps the code whose reading is nearest 75 ps x f_CLK x VDDRF. WMON is G
+through an RC low-pass into an open pin, so it settles to the mean of v(G) -
+v(VSSRF) over the clock period, idle level included. A pulse of full height
+on a zero idle level reads its FWHM, and a pulse below full height reads
+short. The trim bench does exactly this from the simulated driver gate at
+each corner. It takes the mean over the 10 ns tester period from 1.8 to
+11.8 ns, which holds the single pulse of the stimulus, and gives it as a width
+(the mean times the period over VDDRF) and in mV. The pulse and ook benches,
+and the trim bench under mismatch, find the same code by bisection on the same
 reading, which the monotonic sweep of the trim bench makes valid (four or five
-transients). An interpolation search that kept the bisection's code was
+transients after the coarse run below). An interpolation search that kept the bisection's code was
 tried: on random monotonic curves with steps of 2 to 7 ps it took 3.1
 transients on average against 4.0, but on the benches' own curves at tt it took
 4, 4, 4, 4 and 5 against 4 each (the pulse bench and four mismatch samples of
 ``signoff sim signoff/biedgepulser.toml trim --corner tt --samples 4``), so the
 benches keep bisection.
+
+Every sweep or search starts with one run of code 15 at the deck's 20 ps
+maximum step. G rises with the fixed cell at the same time at every code
+(within 2 ps at tt) and falls last at code 15, so this run bounds the gate
+pulse at every code of the corner or sample. The runs that are measured then
+hold the step under 1 ps with breakpoints every 1.6 ps from 70 ps before that
+rise to 100 ps after that fall. The delay cells' charge before the pulse also
+sets its width, so breakpoints run every 4 ps for 0.28 ns ahead of the fine
+window and every 16 ps from 0.7 ns after the falling edge up to there. With
+16 ps all the way the width at code 0 moved by 0.3 ps at ss_hot, and with no
+breakpoints there by 1 ps at tt. A run fails when its gate pulse crosses half
+height less than 30 ps inside the fine window. Against breakpoints every
+1.6 ps from 0.7 to 2.6 ns after the falling edge, the widths agree within
+0.07 ps at all 16 codes at tt and within 0.02 ps at codes 0, 7 and 15 at
+ss_hot. A measured run takes about 0.31 core-minutes instead of 0.49, and the
+coarse run 0.23.
 
 Trim DAC
 ~~~~~~~~
@@ -261,9 +280,10 @@ less around the pulse.
      - Figures
    * - trim
      - command
-     - at a corner 16 codes in one session, each a single pulse after the
-       reset preamble (11.8 ns, 1 ps steps held by breakpoints from 0.7 to
-       2.6 ns after the falling edge); under mismatch WMON bisection
+     - at a corner a coarse run of code 15, then 16 codes in one session,
+       each a single pulse after the reset preamble (11.8 ns, 1 ps steps held
+       by breakpoints around the gate pulse that the coarse run finds); under
+       mismatch the coarse run and WMON bisection
      - width_ps, code, monotonic, max_step_ps, wmon_mv
    * - pulse
      - command

@@ -2,6 +2,7 @@
 
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from biedgepulser import bench
@@ -86,6 +87,60 @@ def test_breakpoints_reject_windows_out_of_order():
         bench.breakpoints([(2e-9, 3e-9), (1e-9, 1.5e-9)])
     with pytest.raises(ValueError):
         bench.breakpoints([(2e-9, 1e-9)])
+
+
+def gate_pulse(rise, width, stop=bench.ONE_PULSE_STOP):
+    t = np.arange(0, stop + 0.25e-12, 0.5e-12)
+    return t, np.interp(t, [0, rise - 10e-12, rise + 10e-12, rise + width - 10e-12, rise + width + 10e-12, stop],
+                        [0, 0, 1.2, 1.2, 0, 0])
+
+
+def test_fine_window_of_the_single_pulse():
+    window = (10e-9, 10.4e-9)
+    lines = bench.one_pulse_marks(window)
+    times = [float(word) for line in lines[1:-2] for word in line.replace("Vmark mark 0 PWL(", "").lstrip("+ ").split()[0::2]]
+    charge = [time for time in times if 0 < time < 9.72e-9 - 1e-15]
+    edge = [time for time in times if 9.72e-9 - 1e-15 < time < 10e-9]
+    fine = [time for time in times if time >= 10e-9]
+    assert charge[0] == pytest.approx(9.5e-9, abs=1e-18) and charge[1] - charge[0] == pytest.approx(16e-12, rel=1e-6)
+    assert len(charge) == 14
+    assert edge[0] == pytest.approx(9.72e-9, abs=1e-18) and edge[1] - edge[0] == pytest.approx(4e-12, rel=1e-6)
+    assert len(edge) == 70 and edge[-1] < 10e-9 - 3e-12
+    assert fine[0] == pytest.approx(10e-9, abs=1e-18) and fine[-1] == pytest.approx(10.4e-9, abs=1e-18)
+    assert len(fine) == 251
+    assert len(bench.one_pulse_marks((9.8e-9, 9.9e-9))) < len(lines)
+    bench.check_window(*gate_pulse(10.1e-9, 80e-12), window)
+
+
+def test_fine_window_fails_outside_the_run_or_off_the_pulse():
+    for window in [(8e-9, 9e-9), (9e-9, 9.5e-9), (11e-9, 12e-9), (10.4e-9, 10e-9), (float("nan"), 10e-9)]:
+        with pytest.raises(ValueError):
+            bench.one_pulse_marks(window)
+    with pytest.raises(ValueError):
+        bench.check_window(*gate_pulse(10.02e-9, 80e-12), (10e-9, 10.4e-9))
+    with pytest.raises(ValueError):
+        bench.check_window(*gate_pulse(10.1e-9, 300e-12), (10e-9, 10.4e-9))
+    t, v = gate_pulse(10.1e-9, 80e-12)
+    with pytest.raises(ValueError):
+        bench.check_window(t, np.where(t > 10.11e-9, np.nan, v), (10e-9, 10.4e-9))
+
+
+def test_a_dead_code_needs_no_fine_window():
+    t, v = gate_pulse(10.1e-9, 80e-12)
+    bench.check_window(t, v * 0.05, (10e-9, 10.4e-9))
+
+
+def test_gate_and_vssrf_are_read_together(tmp_path):
+    t = np.arange(0, 1e-9, 1e-12)
+    np.savetxt(tmp_path / "gate", np.column_stack([t, t * 0 + 0.1, t, t * 0 + 0.02]))
+    read_t, gate, rail = bench.one_pulse_gate(tmp_path / "gate", "v(xdut.gate)")
+    assert np.array_equal(read_t, t) and gate[0] == 0.1 and rail[0] == 0.02
+    np.savetxt(tmp_path / "shifted", np.column_stack([t, t * 0, t + 1e-13, t * 0]))
+    with pytest.raises(ValueError):
+        bench.one_pulse_gate(tmp_path / "shifted", "v(xdut.gate)")
+    np.savetxt(tmp_path / "alone", np.column_stack([t, t * 0]))
+    with pytest.raises(ValueError):
+        bench.one_pulse_gate(tmp_path / "alone", "v(xdut.gate)")
 
 
 def test_compose_refuses_extra_lines_without_a_control_block(tmp_path, header):

@@ -36,6 +36,25 @@ def test_fwhm_of_trapezoid_with_unequal_edges():
     assert measure.fwhm(t, v) == pytest.approx(90 * PS, rel=1e-6, abs=0)
 
 
+def test_half_height_edges_of_a_known_trapezoid():
+    t = np.linspace(0, 400 * PS, 4001)
+    v = trapezoid(t, [(10 * PS, 0.1), (30 * PS, 1.1), (90 * PS, 1.1), (130 * PS, 0.1)])
+    rise, fall = measure.half_height_edges(t, v)
+    assert rise == pytest.approx(20 * PS, rel=1e-6, abs=0)
+    assert fall == pytest.approx(110 * PS, rel=1e-6, abs=0)
+
+
+def test_half_height_edges_fail_on_a_cut_or_garbled_pulse():
+    t = np.linspace(0, 400 * PS, 4001)
+    v = trapezoid(t, [(10 * PS, 0.1), (30 * PS, 1.1), (90 * PS, 1.1), (130 * PS, 0.1)])
+    with pytest.raises(ValueError):
+        measure.half_height_edges(t[t < 100 * PS], v[t < 100 * PS])
+    with pytest.raises(ValueError):
+        measure.half_height_edges(t, np.where(t > 50 * PS, np.nan, v))
+    with pytest.raises(ValueError):
+        measure.half_height_edges(t, v[:-1])
+
+
 def test_fwhm_on_coarse_samples_interpolates():
     t = np.arange(9) * 10 * PS
     v = np.array([0, 0, 0, 0.4, 1.0, 0.8, 0.2, 0, 0])

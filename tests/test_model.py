@@ -394,10 +394,11 @@ def test_core_codes_weigh_time_evenly_on_uneven_steps(tmp_path):
     write_core_codes(tmp_path, t, v_g)
     codes = blocks.gate_codes(tmp_path, 1.2)
     fine = np.arange(0, 4e-9, 0.1e-12)
-    expected = trim.monitor_width(fine, np.interp(fine, t, v_g), 1.2)
+    expected = trim.monitor_width_idle(fine, np.interp(fine, t, v_g), fine * 0, 1.2)
     assert expected == pytest.approx((1.2 * 75 * PS + 2e-3 * 1e-9) / 1.2, rel=2e-3)
     assert codes[7]["reading"] == pytest.approx(expected, rel=1e-3)
-    assert abs(trim.monitor_width(t, v_g, 1.2) - expected) > 3 * PS
+    with pytest.raises(ValueError):
+        trim.monitor_width_idle(t, v_g, t * 0, 1.2)
     assert codes[7]["width"] == pytest.approx(75 * PS, abs=0.1 * PS)
 
 

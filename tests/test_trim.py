@@ -85,9 +85,23 @@ def test_bisection_on_uneven_steps_every_target():
         assert len(seen) <= 5
 
 
+def test_dead_codes_read_a_little_below_zero():
+    readings = [-0.2 * PS] * 6 + linear(40, 5)[6:]
+    assert trim.nearest_code(readings, signed=True) == 7
+    assert trim.is_monotonic(readings, signed=True)
+    code, width, _ = trim.bisect_code(lambda one: readings[one])
+    assert (code, width) == (7, readings[7])
+    with pytest.raises(ValueError):
+        trim.nearest_code(readings)
+    with pytest.raises(ValueError):
+        trim.nearest_code(readings[:15] + [float("inf")], signed=True)
+
+
 def test_bisection_rejects_a_garbled_width():
     with pytest.raises(ValueError):
         trim.bisect_code(lambda one: float("nan"))
+    with pytest.raises(ValueError):
+        trim.bisect_code(lambda one: float("inf"))
 
 
 def trapezoid(width_ps, height):
@@ -125,30 +139,63 @@ def test_gate_width_rejects_garbled_input():
         trim.gate_width(t[:-3], trapezoid(75, 1.2)[1])
 
 
-def test_monitor_width_of_a_full_height_trapezoid_is_its_fwhm():
-    assert trim.monitor_width(*trapezoid(75, 1.2), vddrf=1.2) == pytest.approx(75 * PS, rel=1e-3, abs=0)
+def one_period(width_ps, height, idle, step=0.5e-12, stop=11.8e-9):
+    """A pulse on an idle level against a VSSRF that rings about 20 mV, with a glitch before the period."""
+    t = np.arange(0, stop + step / 2, step)
+    rail = 0.02 + 0.01 * np.sin(2 * np.pi * t / 0.7e-9)
+    start = 10e-9
+    pulse = np.interp(t, [0, start, start + 20e-12, start + width_ps * PS, start + width_ps * PS + 20e-12, stop],
+                      [0, 0, height, height, 0, 0])
+    glitch = np.where((t > 1e-9) & (t < 1.5e-9), 0.5, 0.0)
+    return t, rail + idle + pulse + glitch, rail
+
+
+def test_monitor_width_is_the_period_mean_against_vssrf():
+    t, gate, rail = one_period(75, 1.2, 1e-3)
+    expected = (1.2 * 75 * PS + 1e-3 * 10e-9) / 1.2
+    assert trim.monitor_width(t, gate, rail, 1.2, start=1.8e-9) == pytest.approx(expected, rel=1e-4, abs=0)
 
 
 def test_monitor_width_reads_a_runt_short():
-    assert trim.monitor_width(*trapezoid(75, 0.6), vddrf=1.2) == pytest.approx(37.5 * PS, rel=1e-3, abs=0)
+    t, gate, rail = one_period(75, 0.6, 0.0)
+    assert trim.monitor_width(t, gate, rail, 1.2, start=1.8e-9) == pytest.approx(37.5 * PS, rel=1e-3, abs=0)
 
 
-def test_monitor_width_ignores_the_baseline_and_not_the_sign():
-    t, v = trapezoid(60, 1.2)
-    assert trim.monitor_width(t, v + 0.05, vddrf=1.2) == pytest.approx(60 * PS, rel=1e-3, abs=0)
-    assert trim.monitor_width(t, -v, vddrf=1.2) == 0.0
+def test_monitor_width_of_a_short_record_takes_the_idle_level():
+    t, gate, rail = one_period(75, 1.2, 1e-3, stop=11.8e-9)
+    keep = t >= 8e-9
+    expected = (1.2 * 75 * PS + 1e-3 * 10e-9) / 1.2
+    assert trim.monitor_width_idle(t[keep], gate[keep], rail[keep], 1.2) == pytest.approx(expected, rel=1e-3, abs=0)
+
+
+def test_monitor_width_rejects_garbled_input():
+    t, gate, rail = one_period(75, 1.2, 0.0)
+    nan = rail.copy()
+    nan[100] = np.nan
+    for args in [(t, gate, rail, 0), (t[::-1], gate, rail, 1.2), (t[:-1], gate, rail, 1.2),
+                 (t, gate, rail[:-1], 1.2), (t, gate, nan, 1.2)]:
+        with pytest.raises(ValueError):
+            trim.monitor_width(*args, start=1.8e-9)
+    with pytest.raises(ValueError):
+        trim.monitor_width(t, gate, rail, 1.2, start=2e-9)
+    with pytest.raises(ValueError):
+        trim.monitor_width(t, gate, rail, 1.2, start=-0.1e-9)
+    with pytest.raises(ValueError):
+        trim.monitor_width(t, gate, rail, 1.2, start=float("nan"))
+
+
+def test_monitor_width_of_a_short_record_rejects_garbled_input():
+    t, gate, rail = one_period(75, 1.2, 0.0)
+    uneven = t.copy()
+    uneven[-100:] += 0.1e-12
+    with pytest.raises(ValueError):
+        trim.monitor_width_idle(t, gate, rail, 1.2)
+    with pytest.raises(ValueError):
+        trim.monitor_width_idle(uneven[-2000:], gate[-2000:], rail[-2000:], 1.2)
+    with pytest.raises(ValueError):
+        trim.monitor_width_idle(t[-2000:], gate[-2000:], rail[-1999:], 1.2)
 
 
 def test_monitor_reading_for_75_ps_at_100_mhz():
     assert trim.monitor_mv(75 * PS, 1.2) == pytest.approx(9.0, rel=1e-9)
     assert trim.monitor_mv(75 * PS, 1.2, period=20e-9) == pytest.approx(4.5, rel=1e-9)
-
-
-def test_monitor_width_rejects_garbled_input():
-    t, v = trapezoid(75, 1.2)
-    with pytest.raises(ValueError):
-        trim.monitor_width(t, v, vddrf=0)
-    with pytest.raises(ValueError):
-        trim.monitor_width(t[::-1], v, vddrf=1.2)
-    with pytest.raises(ValueError):
-        trim.monitor_width(t[:-1], v, vddrf=1.2)

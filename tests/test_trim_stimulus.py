@@ -9,7 +9,7 @@ BENCHES = Path(__file__).resolve().parent.parent / "benches"
 
 # The delay cells finish their falling outputs up to 1.7 ns after the rising
 # clock edge at ss_hot, so CLK stays high 2 ns. Behind the routed logic the widest
-# code at ss_hot ends about 2.2 ns after the falling edge, so the run goes on 2.9 ns.
+# code at ss_hot ends about 2.3 ns after the falling edge, so the run goes on 2.9 ns.
 SETTLE = 2e-9
 TAIL = 2.9e-9
 

@@ -8,13 +8,29 @@ from pathlib import Path
 
 import numpy as np
 
-from . import trim, waveform
+from . import measure, trim, waveform
 
 PROBE = re.compile(r"(?<![\w.@])(x\w*(?:\.[\w#]+)+)", re.I)
 # falling edge and end of the single pulse of benches/one_pulse.spice, trim.sp and width.sp
-# The widest code at ss_hot ends about 2.2 ns after the falling edge, behind the routed logic.
+# The widest code at ss_hot ends about 2.3 ns after the falling edge, behind the routed logic.
 ONE_PULSE_FALL = 8.8e-9
 ONE_PULSE_STOP = 11.8e-9
+VSSRF = "v(vssrf)"
+
+# steps of the single-pulse runs around the gate pulse that a coarse run finds
+# The coarse run takes the widest code, so its rise and fall bound the pulse at every code.
+# The delay cells' charge ahead of the pulse also sets its width, so breakpoints every
+# 4 ps run for 0.28 ns ahead of the fine window and every 16 ps from 0.7 ns after the
+# falling edge up to there. With 16 ps all the way the width at code 0 moved by 0.3 ps
+# at ss_hot, and with no breakpoints there by 1 ps at tt.
+LOCATE_CODE = 15
+CHARGE_START = 0.7e-9
+CHARGE_SPACING = 16e-12
+EDGE_LEAD = 0.28e-9
+EDGE_SPACING = 4e-12
+WINDOW_BEFORE = 0.07e-9
+WINDOW_AFTER = 0.1e-9
+WINDOW_GUARD = 0.03e-9
 
 FAILURE = re.compile(r"^\s*(error\b|fatal\b)|error:|timestep too small|simulation\(s\) aborted|"
                      r"no such vector|is not available|could not find|unable to open|undefined parameter", re.I | re.M)
@@ -157,26 +173,78 @@ def core_minutes():
     return (usage.ru_utime + usage.ru_stime) / 60
 
 
+def one_pulse_gate(path, gate):
+    """(t, v(G), v(VSSRF)) from wrdata of the gate and VSSRF in a single-pulse run."""
+    waves = waveform.read_wrdata(path, [gate, VSSRF])
+    t, v = waves[gate]
+    t_rail, rail = waves[VSSRF]
+    if not np.array_equal(t, t_rail):
+        raise ValueError(f"{path}: the gate and VSSRF have different times")
+    return t, v, rail
+
+
+def one_pulse_reading(t, v, rail, vddrf):
+    """WMON width of a single-pulse run, over the tester period that ends with the run."""
+    return trim.monitor_width(t, v, rail, vddrf, ONE_PULSE_STOP - trim.TESTER_PERIOD)
+
+
+def locate_one_pulse(folder, deck, gate):
+    """Fine-step window (start, stop) of the single-pulse runs, from one coarse run at the widest code.
+
+    The gate rises with the fixed cell at every code and falls last at the
+    widest code, so the window runs from WINDOW_BEFORE ahead of that run's
+    half-height rise to WINDOW_AFTER behind its fall.
+    """
+    run(compose(deck, {"code": LOCATE_CODE}), Path(folder) / "locate", "width")
+    t, v, _ = one_pulse_gate(Path(folder) / "locate" / "gate", gate)
+    if trim.gate_width(t, v)[0] == 0:
+        raise ValueError(f"no gate pulse at code {LOCATE_CODE}, so no code can be trimmed")
+    rise, fall = measure.half_height_edges(t, v)
+    window = (rise - WINDOW_BEFORE, fall + WINDOW_AFTER)
+    print(f"code {LOCATE_CODE:2d} with coarse steps: gate from {(rise - ONE_PULSE_FALL) * 1e9:.3f} to "
+          f"{(fall - ONE_PULSE_FALL) * 1e9:.3f} ns after the falling edge", flush=True)
+    return window
+
+
+def check_window(t, v, window, guard=WINDOW_GUARD):
+    """Raise ValueError unless the gate pulse crosses its half height at least guard inside the window.
+
+    A code whose pulse dies in the gate and buffer has no edges to hold,
+    so it passes.
+    """
+    if trim.gate_width(t, v)[0] == 0:
+        return
+    rise, fall = measure.half_height_edges(t, v)
+    start, stop = window
+    if rise - guard < start or fall + guard > stop:
+        raise ValueError(f"the gate pulse from {rise * 1e9:.4f} to {fall * 1e9:.4f} ns is not held "
+                         f"{guard * 1e12:.0f} ps inside the fine window from {start * 1e9:.4f} to {stop * 1e9:.4f} ns")
+
+
 def trim_search(folder, deck, gate, vddrf):
     """Trim as the tester does, by bisection on the WMON reading, one short transient per code.
 
-    Returns (code, FWHM at the driver gate there, number of transients, delay
-    from the falling clock edge of the single-pulse stimulus to the gate's peak).
+    A coarse run first places the fine steps (locate_one_pulse). Returns
+    (code, FWHM at the driver gate there, number of transients, delay from
+    the falling clock edge of the single-pulse stimulus to the gate's peak).
     """
     folder = Path(folder)
+    window = locate_one_pulse(folder, deck, gate)
     gates = {}
 
     def reading(code):
-        text = compose(deck, {"code": code}, extra=one_pulse_marks())
+        text = compose(deck, {"code": code}, extra=one_pulse_marks(window))
         run(text, folder / f"width_{code}", "width")
-        gates[code] = waveform.read_wrdata(folder / f"width_{code}" / "gate", [gate])[gate]
-        width = trim.monitor_width(*gates[code], vddrf)
+        t, v, rail = one_pulse_gate(folder / f"width_{code}" / "gate", gate)
+        check_window(t, v, window)
+        gates[code] = t, v
+        width = one_pulse_reading(t, v, rail, vddrf)
         print(f"code {code:2d}: WMON {trim.monitor_mv(width, vddrf):.3f} mV ({width * 1e12:.1f} ps)", flush=True)
         return width
 
     code, _, seen = trim.bisect_code(reading)
     t, v = gates[code]
-    return code, trim.gate_width(t, v)[0], len(seen), float(t[np.argmax(v)]) - ONE_PULSE_FALL
+    return code, trim.gate_width(t, v)[0], len(seen) + 1, float(t[np.argmax(v)]) - ONE_PULSE_FALL
 
 
 def run_trimmed(deck, width_deck, gate, names, extra=()):
@@ -217,10 +285,16 @@ def breakpoints(windows, spacing=1.6e-12):
             "Vmark mark 0 PWL(" + rows[0], *[f"+ {row}" for row in rows[1:]], "+ )", "Rmark mark 0 1k"]
 
 
-def one_pulse_marks():
-    """Breakpoints that hold the step under 1 ps where the gate pulse can lie after the single falling edge.
+def one_pulse_marks(window):
+    """Breakpoints of a single-pulse run: under 1 ps over the window (start, stop), coarser ahead of it.
 
-    The gate pulse starts 0.89 ns after the edge at ff_cold and ends 2.2 ns
-    after it at ss_hot, so the window runs from 0.7 to 2.6 ns.
+    Every 4 ps for EDGE_LEAD ahead of the window, and every 16 ps from
+    CHARGE_START after the falling edge up to there. The window must lie
+    between the falling edge and the end of the run.
     """
-    return breakpoints([(ONE_PULSE_FALL + 0.7e-9, ONE_PULSE_FALL + 2.6e-9)])
+    start, stop = window
+    if not ONE_PULSE_FALL + EDGE_LEAD < start < stop < ONE_PULSE_STOP:
+        raise ValueError(f"fine window from {start:g} to {stop:g} s is outside the single pulse's run")
+    edge = (start - EDGE_LEAD, start - EDGE_SPACING, EDGE_SPACING)
+    charge = (ONE_PULSE_FALL + CHARGE_START, edge[0] - CHARGE_SPACING, CHARGE_SPACING)
+    return breakpoints(([charge] if charge[1] - charge[0] > CHARGE_SPACING else []) + [edge, (start, stop)])

@@ -15,9 +15,10 @@ GRID_STEP = 0.5e-12
 def gate_codes(folder, vddrf):
     """Per-code figures of the core-alone run: FWHM and WMON reading at G, and the pulse at G against VSSRF.
 
-    Returns a list of 16 dicts with width and reading (both in s, as the
-    trim bench takes them from v(G)), height (V) and the records t, vgs,
-    xn_fixed and xn_tuned.
+    Returns a list of 16 dicts with width (FWHM of v(G)) and reading (the
+    WMON width of G against VSSRF) in s, height (V) and the records t, vgs,
+    xn_fixed and xn_tuned. The run is shorter than a tester period, so the
+    reading takes the rest of the period at G's idle level.
     """
     codes = []
     for code in range(trim.CODES):
@@ -31,7 +32,7 @@ def gate_codes(folder, vddrf):
         codes.append({
             "width": width,
             "height": height,
-            "reading": trim.monitor_width(t, v_g, vddrf),
+            "reading": trim.monitor_width_idle(t, v_g, uniform["v(vssrf_chip)"][1], vddrf),
             "t": t,
             "vgs": vgs,
             "xn_fixed": uniform["v(xcore.xfixed.xn)"][1],

@@ -41,6 +41,12 @@ def fwhm(t, v):
     Raises ValueError when the height is under 1 mV, when the pulse is cut
     by either end of the record, or for a garbled record.
     """
+    rise, fall = half_height_edges(t, v)
+    return fall - rise
+
+
+def half_height_edges(t, v):
+    """Times (rise, fall) at which the main positive pulse crosses its half height, as fwhm finds them."""
     t, v = _record(t, v)
     baseline = np.median(v)
     peak = int(np.argmax(v))
@@ -58,7 +64,7 @@ def fwhm(t, v):
         raise ValueError("the pulse is cut by the end of the record")
     left = below_left[-1]
     right = peak + 1 + below_right[0]
-    return _crossing(t, v, right - 1, level) - _crossing(t, v, left, level)
+    return _crossing(t, v, left, level), _crossing(t, v, right - 1, level)
 
 
 def peak_to_peak(t, v, start=None, stop=None):

@@ -339,8 +339,9 @@ a rising edge, and gives the synchroniser a rising and a falling edge before
 the first bit (``doc/logic.rst``).
 
 Corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, wcs), ss_cold (1.08 V,
--40 C, wcs) and ff_cold (1.32 V, -40 C, bcs), and 16 fixed-seed mismatch
-samples at tt for the trim bench. The block benches and the corner crossings
+-40 C, wcs) and ff_cold (1.32 V, -40 C, bcs). The trim bench also runs 16
+fixed-seed mismatch samples at tt and 8 at every corner, and the first 8 at tt
+serve both rows. The block benches and the corner crossings
 are run by hand from ``benches/blocks.toml`` (``make block BENCH=... CORNER=...``),
 which adds the crossing corners. Its block benches simulate the leaves as
 schematics, and its whole-circuit benches the drawn core.

@@ -206,7 +206,7 @@ def main():
         print(f"code {code:2d}: FWHM {figures['width'] * 1e12:6.1f} ps, WMON {figures['reading'] * 1e12:6.1f} ps")
 
     # keep the code whose WMON reading is nearest 75 ps, as the tester does
-    code = trim.nearest_code([figures["reading"] for figures in codes])
+    code = trim.nearest_code([figures["reading"] for figures in codes], signed=True)
     widths = [figures["width"] for figures in codes]
     gate = model.gate_figures(codes[code]["t"], codes[code]["vgs"])
     print(f"gate at code {code}: tau {gate['tau'] * 1e12:.2f} ps, t_r {gate['t_r'] * 1e12:.2f} ps, "

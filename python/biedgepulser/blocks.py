@@ -23,8 +23,9 @@ def gate_codes(folder, vddrf):
 def gate_code(folder, code, vddrf):
     """Figures of one code of the core-alone run, from its file gate_CODE.
 
-    Returns a dict with width and reading (both in s, as the trim bench
-    takes them from v(G), a width of 0 for no pulse), height (V), the
+    Returns a dict with width (FWHM of v(G), 0 for no pulse) and reading
+    (the WMON width of G against VSSRF, the rest of the tester period taken
+    at G's idle level, since the run is shorter) in s, height (V), the
     separation of the A and B edges (s) and the records t, vgs, xn_fixed
     and xn_tuned.
     """
@@ -37,7 +38,7 @@ def gate_code(folder, code, vddrf):
     return {
         "width": width,
         "height": height,
-        "reading": trim.monitor_width(t, v_g, vddrf),
+        "reading": trim.monitor_width_idle(t, v_g, uniform["v(vssrf_chip)"][1], vddrf),
         "separation": edge_separation(*uniform["v(xcore.a)"], uniform["v(xcore.b)"][1]),
         "t": t,
         "vgs": v_g - uniform["v(vssrf_chip)"][1],

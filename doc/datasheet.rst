@@ -263,13 +263,19 @@ These cases fall outside the rows above and are still open:
   ff_cold. They meet the rule as an average only, because the pulse lasts
   75 ps in every 10 ns (pulse_core layout note, section Driver straps and
   current loop).
-- Under mismatch the 16 samples of the extracted core all trim within
-  75 +/- 6 ps at tt. The model takes the spread before trim from 8 mismatch
-  samples of the core alone at each corner, 11.8 ps at tt and 22.3 ps at
-  ss_hot, and keeps 96.4 % of its draws within the row at tt and 72.3 % at
-  ss_hot, where code 0 is too wide for a sample much wider than nominal
-  (model testbench, recorded in the Pulse model note, section Mismatch
-  samples). Expect some parts to trim outside the row at the slow corners.
+- Under mismatch the trim does not hold the width row at every corner. The
+  row ``pulse_width_mismatch_corners`` (8 samples at each corner, WMON trim,
+  extracted core) misses 75 +/- 6 ps in 4 of the 24 samples outside tt: at
+  ss_hot and ss_cold a sample wider than nominal by more than about 16 ps of
+  A-to-B separation is still 83 to 107 ps at code 0, and at ff_cold a
+  narrow sample is still under 69 ps at code 15 (the results above give the
+  figures of the last sign-off run). It stays open after three attempts,
+  described in the design note ``notes_mismatch.rst``. The model takes the
+  spread before trim from 8 mismatch samples of the core alone at each
+  corner, 11.8 ps at tt and 22.3 ps at ss_hot, and keeps 96.4 % of its draws
+  within the row at tt and 72.3 % at ss_hot (model testbench, recorded in the
+  Pulse model note, section Mismatch samples). Expect some parts to trim
+  outside the row at the slow corners and at ff_cold.
 - Only the core (pulse_core) is drawn. The filter with its inductors, the
   DAC, the monitor, the decoupling and the placed logic are not assembled
   into one layout yet, and the inductors are lumped models with Q of 10.

@@ -5,7 +5,8 @@ Each note records a failure met while building the first whole circuit, with
 its cause and its fix. Figures are from the schematic at the corner named.
 The work on corners, mismatch and the drawn core has its own notes: the
 output stage in ``notes_output.rst``, the pulse path and trim in
-``notes_trim.rst``, and the layout in ``notes_layout.rst``. Notes on the
+``notes_trim.rst``, the width under mismatch at the slow corners in
+``notes_mismatch.rst``, and the layout in ``notes_layout.rst``. Notes on the
 benches, the logic in the runs and the decoupling are at the end of this
 page.
 

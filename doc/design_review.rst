@@ -492,3 +492,9 @@ case is on the pending list (``signoff/pending``).
      - Corrected in ``architecture.rst``: the prbs bench drives PRBS_EN high,
        and the seed is named from Q9 down to Q1.
      - None needed.
+   * - X2
+     - Under mismatch at ss_hot and ss_cold some samples are still wider than
+       81 ps at code 0.
+     - Fails the width row under mismatch
+     - None reached after three attempts (``notes_mismatch.rst``).
+     - Row ``pulse_width_mismatch_corners``, pending.

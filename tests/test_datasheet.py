@@ -251,3 +251,13 @@ def test_wrdata_names_come_from_the_deck():
     assert datasheet.wrdata_names(loop, "gate_3") == ["v(xdut.gate)"]
     with pytest.raises(ValueError):
         datasheet.wrdata_names(deck, "gate")
+
+
+def test_mismatch_samples_stay_at_their_corner(run_folder):
+    run = datasheet.Run(run_folder, None, root=ROOT)
+    cells = result(run, "Pulse width after trim, under mismatch at every corner")[3]
+    print(f"mismatch cells by corner: {cells}")
+    assert cells["ss_hot"] == "76.0 to 82.9 (2 samples)"
+    assert cells["ff_cold"] == "70.4 to 70.4 (1 sample)"
+    assert cells["ss_cold"] == datasheet.NOT_RUN
+    assert result(run, "Pulse width after trim, under mismatch")[3] == {"tt": "72.0 to 79.0 (3 samples)"}

@@ -39,6 +39,7 @@ DECIMALS = {"ps": 1, "V": 3, "GHz": 2, "dB": 2, "pJ": 1, "%": 2, "ns": 3, "mV": 
 LABELS = {
     "pulse_width": "Pulse width after trim, FWHM at the driver gate",
     "pulse_width_mismatch": "Pulse width after trim, under mismatch",
+    "pulse_width_mismatch_corners": "Pulse width after trim, under mismatch at every corner",
     "trim_monotonic": "Width monotonic over the 16 codes",
     "trim_step": "Largest step between adjacent codes",
     "amplitude": "Output amplitude into 50 ohm",
@@ -424,8 +425,10 @@ class Run:
     def row(self, name, corner):
         return self.values.get(name, {}).get(corner)
 
-    def samples(self, name):
-        return [value for where, value in self.values.get(name, {}).items() if " sample " in where]
+    def samples(self, name, corner=None):
+        """Mismatch samples of a row, at one corner when it is given."""
+        return [value for where, value in self.values.get(name, {}).items()
+                if " sample " in where and corner in (None, where.split(" sample ")[0])]
 
     def source(self, bench, name=""):
         core = f"{self.view} core"
@@ -555,9 +558,10 @@ def results(run):
         unit = spec.get("unit", "")
         cells = {}
         if spec.get("samples"):
-            samples = run.samples(spec["name"])
-            cells[TYPICAL] = (f"{fmt(min(samples), unit)} to {fmt(max(samples), unit)} ({len(samples)} samples)"
-                              if samples else NOT_RUN)
+            for corner in (spec.get("corners") or [TYPICAL]):
+                samples = run.samples(spec["name"], corner)
+                cells[corner] = (f"{fmt(min(samples), unit)} to {fmt(max(samples), unit)} "
+                                 f"({len(samples)} sample{'s' * (len(samples) != 1)})" if samples else NOT_RUN)
         else:
             for corner in (spec.get("corners") or CORNERS):
                 value = run.row(spec["name"], corner)

@@ -116,8 +116,8 @@ window below they may change in either phase of CLK.
      - 2 ns
    * - DATA, PRBS_EN and RST_N held after the rising edge of CLK
      - 0.5 ns
-   * - RST_N low after power-up
-     - through at least one whole low phase of CLK
+   * - RST_N low after both supplies are up
+     - 1 us or more, and through at least one whole low phase of CLK
 
 The values hold at the pins and are the input delays that the routed logic
 meets at its slow and fast corners.
@@ -133,10 +133,18 @@ to the pulse at the driver gate is given in the electrical characteristics.
 Power-up and supply order
 -------------------------
 
-Bring VDD up before VDDRF, and hold RST_N low until both supplies are up and
-CLK has been low for one whole low phase. Start CLK low. If CLK is parked high
-at power-up, the clock gate may hold an unknown bit until the first falling
-edge of CLK, and that edge can send one pulse.
+Bring VDD up before VDDRF. After both supplies are up, hold RST_N low for at
+least 1 us, and until CLK has been low for one whole low phase, before you
+send data. A fast VDD ramp lifts VTUNE through the DAC's capacitors, and
+VTUNE settles slowly, so pulses sent sooner are far too wide and fail the
+width row. In a run at ss_hot with VDD up in 1 ns and VDDRF 29 ns later, and
+RST_N released 35 ns after that, the first pulses were 604 ps wide at the
+driver gate (0.62 Vpp on OUT) and came within 75 +/- 6 ps only 0.64 us after
+both supplies were up, as VTUNE fell from 1.02 V to 0.315 V (code 2,
+extracted core, ``benches/supply_order_core_first.sp`` lengthened to 1 us
+with CLK at 100 MHz and DATA at 1, run once by hand). Start CLK low. If CLK
+is parked high at power-up, the clock gate may hold an unknown bit until the
+first falling edge of CLK, and that edge can send one pulse.
 
 With VDD first, VDDRF rising moves the driver gate by at most 0.46 V and OUT
 by at most 44 mV. With VDDRF first, the driver gate stays under 0.49 V while

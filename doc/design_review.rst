@@ -498,3 +498,9 @@ case is on the pending list (``signoff/pending``).
      - Fails the width row under mismatch
      - None reached after three attempts (``notes_mismatch.rst``).
      - Row ``pulse_width_mismatch_corners``, pending.
+   * - X3
+     - A fast VDD ramp lifts VTUNE, which settles slowly, so early pulses are
+       too wide.
+     - Fails the width row for 0.64 us
+     - Datasheet: hold RST_N low 1 us after both supplies are up.
+     - Lengthened supply-order run at ss_hot.

@@ -14,15 +14,18 @@ PATTERN = [1, 0, 1, 1, 0, 0, 1, 0]
 FIRST_FALL = 95.95e-9
 SYMBOL = 62.5e-9
 # dense steps around each pulse, from the gate pulse's delay at the kept code
+# A symbol is judged against 0.4 and 0.04 Vpp, so breakpoints every 4 ps are fine enough.
 WINDOW_BEFORE = 0.3e-9
 WINDOW_AFTER = 0.8e-9
+WINDOW_SPACING = 4e-12
 
 
 def main():
-    # trim, then send the symbols with 1 ps steps around every pulse
+    # trim, then send the symbols with dense steps around every pulse
     falls = [FIRST_FALL + SYMBOL * index for index in range(len(PATTERN))]
     def marks(delay):
-        return bench.breakpoints([(fall + delay - WINDOW_BEFORE, fall + delay + WINDOW_AFTER) for fall in falls])
+        return bench.breakpoints([(fall + delay - WINDOW_BEFORE, fall + delay + WINDOW_AFTER, WINDOW_SPACING)
+                                  for fall in falls])
 
     code, _, transients, waves = bench.run_trimmed(HERE / "ook.sp", HERE / "width.sp", GATE, [OUT, "v(vddrf)"], marks)
     t, out = waves[OUT]

@@ -295,12 +295,12 @@ less around the pulse.
      - command
      - WMON bisection, then 10110010 at 16 Mb/s from the fourth clock edge after
        RST_N rises (first symbol's falling edge at 95.95 ns, 543.7 ns,
-       1 ps steps held by breakpoints only around each pulse)
+       breakpoints every 4 ps only around each pulse)
      - symbol_errors, min_one_vpp, max_zero_vpp
    * - prbs
      - command
      - PRBS_EN high with the routed register, 10 clocks at 100 MHz at code 8,
-       tt only
+       tt only (breakpoints every 4 ps around each pulse that a 1 sends)
      - bit_errors, min_one_vpp, max_zero_vpp
    * - model
      - command

@@ -3,6 +3,7 @@
 import json
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -42,6 +43,9 @@ GATE_WINDOW = (-0.08e-9, 0.3e-9)
 MISMATCH_SEEDS = range(1, 9)
 RUNT_FRACTION = 0.9
 MISMATCH_DRAWS = 4000
+
+# independent ngspice runs of one step, each on one thread in its own folder
+PARALLEL_RUNS = 4
 MISMATCH_SEED = 1
 
 # The extraction names net A after the edge gate's input and net B after the tuned cell's output.
@@ -141,14 +145,18 @@ def mismatch_spread(folder, parameters, windows, code, nominal, vddrf):
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     except (KeyError, OSError) as error:
         raise ValueError(f"can't read the corner header: {error}") from error
-    samples = []
+    runs = []
     for seed in MISMATCH_SEEDS:
         sample = (folder / "mismatch" / f"seed_{seed}").resolve()
         sample.mkdir(parents=True, exist_ok=True)
         (sample / "header.spice").write_text(blocks.mismatch_header(header, seed))
         text = core_deck({**parameters, "first_code": code, "last_code": code}, header=str(sample / "header.spice"),
                          extra=bench.breakpoints(windows))
-        bench.run(text, sample, "core")
+        runs.append((text, sample, "core"))
+    bench.run_many(runs, PARALLEL_RUNS)
+
+    samples = []
+    for seed, (_, sample, _) in zip(MISMATCH_SEEDS, runs):
         figures = blocks.gate_code(sample, code, vddrf)
 
         # offset by the gate FWHM where the pulse is whole, else by the edges
@@ -199,7 +207,15 @@ def main():
     print(f"core alone: gate rises {(t_0 - fall) * 1e9:.3f} ns after the falling edge")
 
     # run the core alone at every code, the step under 1 ps only around its gate pulse
-    bench.run(core_deck({**parameters, "max_step": CORE_STEP}, extra=bench.breakpoints(windows)), folder / "core", "core")
+    # Each code is its own transient after a reset, so the codes run in groups at once.
+    groups = np.array_split(range(trim.CODES), PARALLEL_RUNS)
+    runs = [(core_deck({**parameters, "max_step": CORE_STEP, "first_code": group[0], "last_code": group[-1]},
+                       extra=bench.breakpoints(windows)), folder / "core" / f"codes_{group[0]}_{group[-1]}", "core")
+            for group in groups]
+    bench.run_many(runs, PARALLEL_RUNS)
+    for group, (_, part, _) in zip(groups, runs):
+        for code in group:
+            shutil.copyfile(part / f"gate_{code}", folder / "core" / f"gate_{code}")
     transients += trim.CODES
     codes = blocks.gate_codes(folder / "core", vddrf)
     for code, figures in enumerate(codes):

@@ -1,5 +1,6 @@
 """Composing decks for command benches"""
 
+import re
 from pathlib import Path
 
 import numpy as np
@@ -192,3 +193,25 @@ def test_subcircuits_keep_the_first_definition(tmp_path):
     assert cells["driver"] == {"xm2": "sg13_lv_nmos"}
     cells = bench.subcircuits(f'.include "{deck}"\n.include "{netlist}"\n')
     assert cells["pulse_core"] == {"xdriver": "driver"}
+
+
+def test_run_many_keeps_the_order_and_fails_loudly(tmp_path):
+    def divider(top):
+        return (f"* divider\nVin in 0 1\nRtop in out {top}\nRbottom out 0 1k\n"
+                ".control\nset num_threads=1\nop\nprint v(out)\n.endc\n.end\n")
+
+    # unequal dividers in both orders, each in its own folder
+    runs = [(divider("3k"), tmp_path / "a", "deck"), (divider("1k"), tmp_path / "b", "deck")]
+    for order in (runs, runs[::-1]):
+        logs = bench.run_many(order, workers=2)
+        outs = [float(re.search(r"v\(out\)\s*=\s*(\S+)", log)[1]) for log in logs]
+        print(f"divider outputs in run order: {outs}")
+        expected = [0.25, 0.5] if order is runs else [0.5, 0.25]
+        assert outs == pytest.approx(expected, rel=1e-6)
+
+    # a broken deck among good ones, and nothing to run
+    with pytest.raises(RuntimeError):
+        bench.run_many([runs[0], ("* broken\nR1 a 0 1k\n.control\nrun\nprint v(nowhere)\n.endc\n.end\n",
+                                  tmp_path / "c", "broken")], workers=2)
+    with pytest.raises(ValueError):
+        bench.run_many([], workers=2)

@@ -1,5 +1,6 @@
 """Running the project's decks from a command bench"""
 
+import concurrent.futures
 import os
 import re
 import resource
@@ -165,6 +166,19 @@ def run(text, folder, name):
         shown = "; ".join(failures[:3]) or f"exit code {done.returncode}"
         raise RuntimeError(f"{folder / name}.sp failed: {shown}")
     return log
+
+
+def run_many(runs, workers=4):
+    """Run several (text, folder, name) decks at once, each on one thread in its own folder.
+
+    Returns their logs in the order given, and raises the first failure.
+    """
+    runs = list(runs)
+    if not runs or workers < 1:
+        raise ValueError(f"{len(runs)} runs on {workers} workers")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(run, text, folder, name) for text, folder, name in runs]
+        return [future.result() for future in futures]
 
 
 def core_minutes():

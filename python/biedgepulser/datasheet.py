@@ -482,7 +482,7 @@ def characteristics(run):
     add("Pulse width at code 0", single, from_log("trim", "width_code0_ps"), "ps", *trim_run)
     add("Pulse width at code 15", single, from_log("trim", "width_code15_ps"), "ps", *trim_run)
     add("Largest step between adjacent codes", single, from_row("trim_step"), "ps", *trim_run)
-    add("WMON reading at the kept code", f"{read}, above the idle level", from_log("trim", "wmon_mv"), "mV",
+    add("WMON reading at the kept code", f"{read}, against VSSRF, idle level included", from_log("trim", "wmon_mv"), "mV",
         *trim_run)
     add("Smaller WMON step beside the kept code", read, wmon_steps(run), "mV", *trim_run, 3)
 

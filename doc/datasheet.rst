@@ -14,7 +14,7 @@ from 1.08 to 1.32 V over -40 to 85 C.
 Every figure on this page names the run that made it and says whether it
 comes from the model, the schematic or the extracted layout. The tables are
 generated from the sign-off runs by ``make datasheet``, in this revision from
-``.ci/run`` in a clean clone of commit b07eca5, and the curves by ``make
+``.ci/run`` in a clean clone of commit 2c439e4, and the curves by ``make
 plots`` from the same run.
 
 Pins

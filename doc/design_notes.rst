@@ -444,3 +444,16 @@ Sign-off over 30 minutes
    time (6.4 minutes). The prbs bench now checks 10 bits instead of 15 (4.0
    against 6.2 core-minutes), and the next clean run took 28 minutes
    3 seconds and 147 core-minutes.
+
+Sign-off over 30 minutes with the mismatch row at every corner
+   The row ``pulse_width_mismatch_corners`` adds 24 whole-circuit samples
+   (about 38 core-minutes) and the model bench's own mismatch samples about
+   one core-minute a corner. With the fine steps placed only around the
+   pulse that a coarse run finds, and OOK and PRBS9 bits judged with 4 ps
+   breakpoints, the clean run of commit 0534cba still took 31 minutes
+   24 seconds: the benches 19.6 minutes with every core busy, and the planted
+   faults 8.4 minutes, because the model fault reran its bench two corners
+   at a time, each corner one ngspice run after another. The model bench
+   now runs its 16 core codes and its 8 mismatch samples four at a time,
+   each run on one thread in its own folder, and the clean run of commit
+   2c439e4 took 24 minutes 53 seconds (faults 4.0 minutes).

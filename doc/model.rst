@@ -398,8 +398,8 @@ Records
 it gives the bench's Vpp, and prints three records for each corner. You can set
 the rate, the range, the receiver's noise figure and its bandwidth, for example
 ``make model RATE=16e6 RANGE=3 NF=7 BANDWIDTH=7.5e9`` (the defaults). Each figure
-below is the model's, from ``make model`` at the defaults on ``build/model_run``
-(commit ef32d76).
+below is the model's, from ``make model MODEL_RUN=build/signoff/biedgepulser`` at
+the defaults, on the model bench's folders of the sign-off run of commit 2c439e4.
 
 PRBS9 spectrum
    A long PRBS9 stream repeats every 511 symbols, so its spectrum is lines at
@@ -431,24 +431,29 @@ Link budget
      - ff_cold
    * - PRBS9 margin under the mask
      - 7.14 dB at 10.608 GHz
-     - 10.74 dB at 10.608 GHz
+     - 10.73 dB at 10.608 GHz
      - 9.76 dB at 10.608 GHz
-     - 5.58 dB at 5.936 GHz
+     - 5.57 dB at 5.936 GHz
    * - Same, independent symbols
      - 7.14 dB
-     - 10.74 dB
+     - 10.73 dB
      - 9.76 dB
-     - 5.58 dB
+     - 5.57 dB
+   * - Spread before trim, sigma_tau
+     - 11.8 ps
+     - 22.3 ps
+     - 23.6 ps
+     - 7.5 ps
    * - Trim yield, 69 to 81 ps
-     - 98.58 %
-     - 91.61 %
-     - 91.81 %
-     - 95.48 %
+     - 96.44 %
+     - 72.35 %
+     - 72.30 %
+     - 98.63 %
    * - Kept width, mean and sigma
-     - 74.29, 1.78 ps
-     - 76.76, 3.56 ps
-     - 76.11, 3.48 ps
-     - 73.75, 2.40 ps
+     - 75.19, 2.54 ps
+     - 80.81, 10.46 ps
+     - 80.08, 10.68 ps
+     - 74.72, 1.61 ps
    * - Peak power in 50 MHz
      - -30.8 dBm
      - -35.1 dBm
@@ -456,36 +461,34 @@ Link budget
      - -28.2 dBm
    * - Pulse energy sent
      - 0.780 pJ
-     - 0.294 pJ
-     - 0.327 pJ
+     - 0.293 pJ
+     - 0.325 pJ
      - 1.357 pJ
    * - Received energy in band
-     - 1.409 aJ
-     - 0.521 aJ
-     - 0.564 aJ
-     - 2.573 aJ
+     - 1.410 aJ
+     - 0.519 aJ
+     - 0.560 aJ
+     - 2.575 aJ
    * - Eb/N0
      - 15.5 dB
      - 11.1 dB
-     - 11.5 dB
+     - 11.4 dB
      - 18.1 dB
    * - SNR in 7.5 GHz
      - -11.3 dB
      - -15.6 dB
-     - -15.2 dB
+     - -15.3 dB
      - -8.6 dB
 
 At 16 Mb/s the lines set the margin, and PRBS9 matches the independent-symbol
-figure to 0.01 dB. The trim yield and kept width rows of this table are from
-commit ef32d76, when the bench used one spread of 9.7 ps at every corner,
-taken from a 16-sample mismatch run at tt. They read high at the slow
-corners, where the spread before trim is larger (72.3 % against 91.6 % at
-ss_hot in the run above), and must be rebuilt from a run with the bench's own
-samples. This record is the model's and does not
-replace the 16-sample mismatch row on the extracted core.
+figure to 0.01 dB. The trim yield falls to about 72 % at the slow corners,
+where the spread before trim is about twice that at tt and code 0 is too wide
+for a sample much wider than nominal. This record is the model's and does not
+replace the rows ``pulse_width_mismatch`` and ``pulse_width_mismatch_corners``
+on the extracted core.
 
 At 100 Mb/s over 10 m (``make model RATE=100e6 RANGE=10``, same run) the OOK
 spectrum stands over the mask at every corner: by 8.59 dB at tt (10.600 GHz),
-5.97 dB at ss_cold, 4.99 dB at ss_hot and 10.13 dB at ff_cold (5.900 GHz). At tt
+5.97 dB at ss_cold, 5.00 dB at ss_hot and 10.13 dB at ff_cold (5.900 GHz). At tt
 the budget scales the pulse to 0.372 of its amplitude, and Eb/N0 falls to
 -3.6 dB.

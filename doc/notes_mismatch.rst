@@ -5,8 +5,8 @@ The row ``pulse_width_mismatch_corners`` trims eight mismatch samples at each
 corner by WMON, as the datasheet's procedure does, and judges the width at
 the driver gate at the kept code. At tt it reads the 16 samples of the row
 ``pulse_width_mismatch``. Four of the 24 samples at the other corners miss
-75 +/- 6 ps (``signoff sim signoff/biedgepulser.toml trim --corner NAME
---samples 8``, extracted core, the current circuit):
+75 +/- 6 ps (sign-off run of commit 2c439e4 by ``.ci/run`` in a clean
+clone, extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -19,7 +19,7 @@ the driver gate at the kept code. At tt it reads the 16 samples of the row
        107.2 (0), 80.6 (9)
      - 2
    * - ss_cold
-     - 71.5 (10), 76.5 (7), 75.5 (0), 77.7 (9), 80.5 (9), 74.2 (1),
+     - 71.6 (10), 76.6 (7), 75.5 (0), 77.7 (9), 80.5 (9), 74.2 (1),
        107.0 (0), 77.9 (9)
      - 1
    * - ff_cold
@@ -106,8 +106,8 @@ drawn.
        detectors 2/4 um, VFIX re-centred (R17 0.84 kohm)
      - Spread of one cell's A edge 8.3 ps (detectors 6.8, loads 3.8, latch
        2.9 ps) against 12.0 ps, separation spread 13.3 ps against 15.2 ps.
-       Trimmed by WMON bisection, 7 of seeds 1 to 8 kept 69 to 81 ps,
-       against 6 of 8 with the drawn sizes, and steps of 17 to 20 ps
+       Trimmed by WMON bisection on the core alone, 7 of seeds 1 to 8 kept
+       69 to 81 ps, against 6 of 8 with the drawn sizes, and steps of 17 to 20 ps
        appeared near the knee. Code 0 of the nominal part is a 0.61 V runt.
    * - 3
      - Faster ramps: loads 2.5 times stronger (M31, M32 3 um, M5, M6

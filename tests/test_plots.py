@@ -34,16 +34,15 @@ def test_the_bench_gives_its_period_and_probes():
     assert bench.GATE == "v(xdut.gate)" and bench.OUT == "v(out)"
 
 
-def write_sweep(folder, widths, vectors=1):
-    """A trim sweep as the trim bench leaves it: its deck and one gate file per code."""
+def write_sweep(folder, widths, names=("v(xdut.gate)", "v(vssrf)")):
+    """A trim sweep as the trim bench leaves it: its deck and one file per code of the gate and VSSRF."""
     (folder / "trim").mkdir(parents=True)
     (folder / "trim" / "trim.sp").write_text(
-        "* trim sweep\n.control\n  set gatefile = gate_$&code\n  wrdata $gatefile v(xdut.gate)\n.endc\n")
+        f"* trim sweep\n.control\n  set gatefile = gate_$&code\n  wrdata $gatefile {' '.join(names)}\n.endc\n")
     t = np.arange(0, 2e-9, 1e-12)
     for code, width in enumerate(widths):
-        gate = gate_pulse(t, 1e-9, width)
-        columns = [t, gate] * vectors
-        np.savetxt(folder / "trim" / f"gate_{code}", np.column_stack(columns))
+        waves = {"v(xdut.gate)": gate_pulse(t, 1e-9, width), "v(vssrf)": gate_pulse(t, 0.5e-9, 2 * width, 0.05)}
+        np.savetxt(folder / "trim" / f"gate_{code}", np.column_stack([column for name in names for column in (t, waves[name])]))
 
 
 def test_trim_widths_of_a_known_sweep(tmp_path):
@@ -51,14 +50,18 @@ def test_trim_widths_of_a_known_sweep(tmp_path):
     write_sweep(tmp_path, widths)
     assert plots.trim_widths(tmp_path) == pytest.approx(widths, abs=0.2 * PS)
 
+    # the gate is found by name whichever column it is in
+    write_sweep(tmp_path / "swapped", widths, names=("v(vssrf)", "v(xdut.gate)"))
+    assert plots.trim_widths(tmp_path / "swapped") == pytest.approx(widths, abs=0.2 * PS)
+
 
 def test_a_broken_sweep_fails(tmp_path):
     write_sweep(tmp_path / "short", [75 * PS] * (trim.CODES - 1))
     with pytest.raises(ValueError):
         plots.trim_widths(tmp_path / "short")
-    write_sweep(tmp_path / "two", [75 * PS] * trim.CODES, vectors=2)
+    write_sweep(tmp_path / "nogate", [75 * PS] * trim.CODES, names=("v(vssrf)",))
     with pytest.raises(ValueError):
-        plots.trim_widths(tmp_path / "two")
+        plots.trim_widths(tmp_path / "nogate")
 
 
 def test_trim_plot_is_small(tmp_path):

@@ -115,9 +115,9 @@ def trim_widths(folder):
     widths = []
     for code in range(trim.CODES):
         waves = datasheet.read_beside_deck(folder / "trim" / f"gate_{code}")
-        if len(waves) != 1:
-            raise ValueError(f"{folder / 'trim'} gate_{code} holds {len(waves)} vectors, not the gate alone")
-        widths.append(trim.gate_width(*next(iter(waves.values())))[0])
+        if "v(xdut.gate)" not in waves:
+            raise ValueError(f"{folder / 'trim'} gate_{code} holds no v(xdut.gate), only {sorted(waves)}")
+        widths.append(trim.gate_width(*waves["v(xdut.gate)"])[0])
     return widths
 
 

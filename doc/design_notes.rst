@@ -456,4 +456,7 @@ Sign-off over 30 minutes with the mismatch row at every corner
    at a time, each corner one ngspice run after another. The model bench
    now runs its 16 core codes and its 8 mismatch samples four at a time,
    each run on one thread in its own folder, and the clean run of commit
-   2c439e4 took 24 minutes 53 seconds (faults 4.0 minutes).
+   2c439e4 took 24 minutes 53 seconds (faults 4.0 minutes). The next clean
+   run, of commit 25eec5c with the same benches, took 31 minutes 25 seconds
+   on a slower host (166 core-minutes of benches against 140), so the
+   sign-off still has no margin for a slow machine.

@@ -108,7 +108,7 @@ Run the tests and the whole sign-off, as CI does:
 | flow, logic, dac | 1, 1, 4 | 0.7, under 0.1, under 0.1 |
 | fault_circuit_model (the model bench again, two corners at a time) | 4 | about 16 |
 
-The rows that the other faults rerun take seconds. The model bench runs its core codes and its mismatch samples four at a time, so its rerun under the planted fault uses the cores that the other faults leave idle.
+A second clean run, of commit 25eec5c (the same benches, with only documents and the plot script changed), took 31 minutes 25 seconds: the same benches added up to 166 core-minutes against 140, so the host ran about 18% slower, and the benches took 22.4 minutes and the faults 6.0. The sign-off is therefore within 30 minutes only on a host as fast as the first run's. The rows that the other faults rerun take seconds. The model bench runs its core codes and its mismatch samples four at a time, so its rerun under the planted fault uses the cores that the other faults leave idle.
 
 Other targets: `make netlist` (xschem netlists of the leaf schematics), `make sim BENCH=pulse CORNER=ss_hot` (one whole-circuit bench at one corner), `make block BENCH=block_output CORNER=ss_bcs_cold` (a block bench or a corner crossing, from `benches/blocks.toml`), `make layout` (the core in Magic), `make pex` (its extraction with parallel fingers merged), `make layout-plot`, `make signoff`, `make datasheet` (the results tables of the datasheet and this README from the last sign-off runs), `make plots` (the datasheet curves from the last sign-off run), `make area`, `make benchmark`, `make logic` (the logic testbenches in Icarus), `make flow` (the logic through the stock OpenROAD flow), `make logic-netlist` (the routed logic as SPICE, in `build/flow/`, see `doc/logic.rst`), `make model-run` (the model bench at the four corners) and `make model` (the model's PRBS9 spectrum, trim yield and link budget from that run, for example `make model RATE=16e6 RANGE=3`). `make test` installs numpy, scipy, matplotlib and pytest into `.venv` from PyPI; the layout targets need Magic and KLayout's Python module in `$PYTHON_EXE`.
 

@@ -460,3 +460,18 @@ Sign-off over 30 minutes with the mismatch row at every corner
    run, of commit 25eec5c with the same benches, took 31 minutes 25 seconds
    on a slower host (166 core-minutes of benches against 140), so the
    sign-off still has no margin for a slow machine.
+
+Pulses too wide after power-up
+   VTUNE and VFIX each carry 0.94 pF returned to VDD, so a fast VDD ramp
+   lifts VTUNE to about 1 V, and the NMOS tree pulls it down slowly. At
+   ss_hot and code 2 the first pulses were 604 ps wide and came within
+   75 +/- 6 ps 0.64 us after both supplies were up (lengthened
+   ``supply_order_core_first.sp``, run once). The datasheet now asks for
+   RST_N low at least 1 us after both supplies are up.
+
+A dead code's WMON reading below zero
+   With the reading taken against VSSRF, idle level included, a code whose
+   pulse dies reads slightly below zero because G idles a little under
+   VSSRF (code 7 read -0.1 ps at ss_hot, sample 1). The bisection and the
+   kept-code search refused negative widths and stopped. They now take
+   signed readings, while FWHM widths must still be positive.

@@ -504,3 +504,35 @@ case is on the pending list (``signoff/pending``).
      - Fails the width row for 0.64 us
      - Datasheet: hold RST_N low 1 us after both supplies are up.
      - Lengthened supply-order run at ss_hot.
+   * - D1
+     - Mismatch takes the whole trim window at the slow corners.
+     - Fails the width row under mismatch
+     - Partitioned and three resizes tried; not met (``notes_mismatch.rst``).
+     - Row ``pulse_width_mismatch_corners`` (8 whole-circuit samples per
+       corner, WMON trim), pending.
+   * - D2
+     - ss MOS with bcs passives at -40 C loses codes 0 and 1.
+     - Crossing only
+     - None yet; the window was not re-centred.
+     - ``make block`` crossing runs; pending ``corner_crossings``.
+   * - D3
+     - CI over 30 minutes.
+     - Process
+     - Narrow fine-step windows, 4 ps OOK and PRBS9 steps, model runs four
+       at a time: 24 min 53 s, but 31 min 25 s on a slower host.
+     - ``.ci/run`` timing in the README; pending ``ci_time``.
+   * - D4
+     - Idle current read from a window holding a clock edge; no energy split.
+     - Datasheet figure
+     - Not built.
+     - None yet; pending ``energy_split``.
+   * - D5
+     - The layout script is mostly a general placer and router.
+     - Process
+     - Not changed.
+     - None yet; pending ``layout_script``.
+   * - D6
+     - No ``make mismatch`` keeping the corner mismatch runs and table.
+     - Process
+     - Not built; the row's samples are kept in the sign-off run folder.
+     - None yet; pending ``make_mismatch``.
